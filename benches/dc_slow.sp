@@ -1,0 +1,49 @@
+dc_slow: modulator at 250 kHz, +0.25 FS then -0.5 FS
+.param period=4u
+.param tramp=5u lead=32 hold=256
+.param tchange={tramp + (lead + hold) * period + 0.75 * period}
+.param tstop={tramp + (lead + 2 * hold + 3) * period}
+.param upos=0.25 uneg=-0.5 fastbias=0
+.csparam p_vdd={vdd} p_vddd={vddd} p_tstop={tstop} p_tpos={tramp + lead * period} p_tneg={tchange}
+.csparam p_upos={upos} p_uneg={uneg} p_period={period} p_tramp={tramp}
+
+.include $ROOT/benches/dsm_fixture.sp
+
+vclk clk_src 0 pulse(0 {vdd} {tramp + 0.25 * period} 2n 2n {0.5 * period - 2n} {period})
+vmode mode_src 0 {fastbias * vdd}
+vinp inp_src 0 pwl(0 0 {tramp} {vcm + 0.75 * upos} {tchange} {vcm + 0.75 * upos} {tchange + 2n} {vcm + 0.75 * uneg})
+vinn inn_src 0 pwl(0 0 {tramp} {vcm - 0.75 * upos} {tchange} {vcm - 0.75 * upos} {tchange + 2n} {vcm - 0.75 * uneg})
+
+.save v(clkd) v(dout) i(vdd) i(vddd)
+.tran {period / 400} {tstop} 0 {period / 40} uic
+
+.control
+set num_threads=1
+run
+set wr_singlescale
+set wr_vecnames
+set numdgt=12
+wrdata wave.txt v(clkd) v(dout) i(vdd) i(vddd)
+echo vdd = $&p_vdd > params.txt
+echo vddd = $&p_vddd >> params.txt
+echo tstop = $&p_tstop >> params.txt
+echo t_pos = $&p_tpos >> params.txt
+echo t_neg = $&p_tneg >> params.txt
+echo u_pos = $&p_upos >> params.txt
+echo u_neg = $&p_uneg >> params.txt
+echo power_from = $&p_tpos >> params.txt
+echo power_to = $&p_tstop >> params.txt
+
+* the same modulator held at fast-scan bias for 32 clocks, power from the last 16
+alterparam fastbias = 1
+reset
+let t32 = p_tramp + 32 * p_period
+let t16 = p_tramp + 16 * p_period
+let tstep = p_period / 400
+let tmax = p_period / 40
+tran $&tstep $&t32 0 $&tmax uic
+wrdata fastbias.txt i(vdd) i(vddd)
+echo fastbias_from = $&t16 >> params.txt
+echo fastbias_to = $&t32 >> params.txt
+.endc
+.end

@@ -1,0 +1,38 @@
+toggle: modulator at +0.25 FS, fast-scan 128 clocks, slow-scan 320, fast-scan 320
+.param tramp=5u tfast=488.28125n tslow=4u
+.param t1={tramp + 0.25 * tfast + 128 * tfast}
+.param t2={t1 + 320 * tslow}
+.param tstop={t2 + 323 * tfast}
+.param u=0.25
+.csparam p_vddd={vddd} p_tstop={tstop} p_tslow={t1} p_tfast={t2} p_u={u}
+
+.include $ROOT/benches/dsm_fixture.sp
+
+* the clock slows at the first rising edge after mode falls, and speeds up before mode rises
+vfast1 fast1 0 pulse(0 {vdd} {tramp + 0.25 * tfast} 2n 2n {0.5 * tfast - 2n} {tfast})
+vslow slow 0 pulse(0 {vdd} {t1} 2n 2n {0.5 * tslow - 2n} {tslow})
+vfast2 fast2 0 pulse(0 {vdd} {t2} 2n 2n {0.5 * tfast - 2n} {tfast})
+bclk clk_src 0 v = time < {t1} ? v(fast1) : (time < {t2} ? v(slow) : v(fast2))
+
+* mode edges in the middle of phase 2
+vmode mode_src 0 pwl(0 {vdd} {t1 - 0.25 * tfast} {vdd} {t1 - 0.25 * tfast + 2n} 0 {t2 + 0.75 * tfast} 0 {t2 + 0.75 * tfast + 2n} {vdd})
+vinp inp_src 0 pwl(0 0 {tramp} {vcm + 0.75 * u})
+vinn inn_src 0 pwl(0 0 {tramp} {vcm - 0.75 * u})
+
+.save v(clkd) v(dout) v(mode)
+.tran {tfast / 400} {tstop} 0 {tfast / 10} uic
+
+.control
+set num_threads=1
+run
+set wr_singlescale
+set wr_vecnames
+set numdgt=12
+wrdata wave.txt v(clkd) v(dout) v(mode)
+echo vddd = $&p_vddd > params.txt
+echo tstop = $&p_tstop >> params.txt
+echo t_slow = $&p_tslow >> params.txt
+echo t_fast = $&p_tfast >> params.txt
+echo u_in = $&p_u >> params.txt
+.endc
+.end

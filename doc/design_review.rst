@@ -1,0 +1,112 @@
+Design review
+=============
+
+The architecture of the modulator was reviewed before any circuit was designed. The reviewers had no part in the plan and worked from the specification and the plan alone. Each finding below was shown with a failing case, by hand calculation, by runs of the ideal loop equations or by single-device sweeps of sg13_hv. No requirement was eased. The fixes are written into *DonDualBias architecture* (sections Loop, Modes and bias, Budgets, Verification and CPU budget).
+
+Findings R1 to R13 come from that review. S1 and S2 were found after it and are kept here in the same form.
+
+A finding is serious when it would let a failing design pass, or leave a row of the specification unmeasurable. A minor finding costs margin or accuracy. A covering bench that is not built yet stands as a pending row until it is.
+
+Findings
+--------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 14 26 6 28 22
+
+   * - 
+     - Finding
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - R1
+     - The noise bench referred OTA noise through the wrong path.
+     - In φ2 the input switches are open, so referral to INP has almost no gain. Referred through the reference path, OTA1 noise grows by (Ci1 + Cs1 + Cp)/Cs1, about 6.2, and a 30 µV flicker term reads 186 µV against the 50 µV limit.
+     - serious
+     - The noise figure is the root sum of OTA1's input-referred noise from 1 Hz to the band edge, 4kT/(Cs1·OSR) and the sampled OTA thermal noise. OTA noise reaches the modulator input 1:1, as its offset does.
+     - noise_fast and noise_slow at every corner, with the deck's referral check from a known source at the OTA input.
+   * - R2
+     - The AC and noise decks had no DC operating point.
+     - The OTA inputs and the SC CMFB are set by charge alone. At ff_hot an off PMOS switch leaks about 2 pA per diffusion, which moves a CMC held by 1 TΩ by volts and cuts off the input pair.
+     - serious
+     - The integrator is settled in a transient, each charge-set node is then held at its settled value through an element that conducts only at DC, and no figures are printed when the operating-point common modes are more than 5 mV off.
+     - The operating-point common-mode check in every AC and noise deck (ota1, ota2, noise), at ff_hot in particular.
+   * - R3
+     - The start-up bench needed ideal stand-ins, and its two initial states were one.
+     - A bench of int1, int2, cmfb and clkgen alone needs ideal IREF and DAC-select sources. Charge forced on CMC at VDD = 0 is clamped to about ±0.5 V by forward-biased diffusions.
+     - serious
+     - Start-up runs on the whole dsm in each mode, from CMC 0.5 V above and below its settled value with the outputs offset the other way, and after a brown-out to 1 V for 1 µs.
+     - The start-up bench on the whole modulator with both CMFB charge states and a brown-out (startup_fast, startup_slow).
+   * - R4
+     - The CPU budget did not close.
+     - At 4.2 µs per PSP evaluation, 250 devices and 350 to 500 timepoints per clock cost 1.0 to 1.5 s per clock. One model bench would take 20 to 28 minutes of a 30-minute bench limit.
+     - serious
+     - A 32-clock run is timed in each mode and the budget restated in timepoints. The step limit scales with the clock period, the model is split into an SNDR bench and an agreement bench, toggle and agreement get 60 minutes, and faults go on short benches.
+     - The recorded timing of a 32-clock dsm run in each mode, and the wall time of every CI run.
+   * - R5
+     - The dc bench had no decimated output for its second input.
+     - With 200 clocks per input and windows that begin 64 clocks after a change, a decimate-by-64 grid aligned to the run start has no judged window at -0.5 FS, so err_neg_pct is missing.
+     - serious
+     - Every window position is judged, over all 64 decimation phases.
+     - Every sinc2 window position judged in dc_fast and dc_slow at every corner, and the measurement tests with known bitstreams.
+   * - R6
+     - SQNR depended on the tone.
+     - With Cs2 also serving as the second DAC capacitor, the ideal loop gives 87.4 to 94.8 dB for a -6 dBFS tone.
+     - minor
+     - A separate Cd2 = 0.4·Cs2 restores the Boser-Wooley scaling, with 99.1 to 100.3 dB over bins 31 to 509.
+     - model_sndr_fast and model_sndr_slow, and a model test with ideal parameters that reproduces the ideal SQNR.
+   * - R7
+     - The shunt across the bench bias current was too low.
+     - A 10 MΩ shunt carries about 0.25 µA, which adds 21 to 30% to every bias current and puts slow-scan power at 27 µW against the 30 µW stretch.
+     - minor
+     - The shunt is 1 GΩ.
+     - power_fast and power_slow.
+   * - R8
+     - The slow-scan OTA floors did not follow from the mode ratios.
+     - Slew scales by 16 and GBW by about 9.4 between the modes. Weak-inversion gm/ID falls when hot, so the worst slow-scan GBW is at ss, 85 °C with wcs capacitors, which no corner covers.
+     - minor
+     - The floors are 1.05 MHz and 0.3 V/µs at every corner, and that crossing is added to the runs outside CI.
+     - GBW and slew printed by the OTA benches, and the crossing record.
+   * - R9
+     - The DC error budget was low.
+     - One sinc2 window carries up to 0.19% FS of pattern error at -0.5 FS, and 66 dB of gain adds 2.2 mV, so less than 0.1% error up to 0.9 FS could not hold.
+     - minor
+     - The budget is restated at 12.3 to 14.1 mV of the 15 mV allowed, and the DC range at ±0.75 FS.
+     - The dc rows and the mismatch rows.
+   * - R10
+     - Agreement judged window by window absorbed the pattern error.
+     - Two independent bit patterns for the same input differ by up to 0.29% FS in a single window.
+     - minor
+     - The agreement compares the means of the judged windows.
+     - model_agreement, and the measurement test of the segment mean.
+   * - R11
+     - Slow-scan OSR is 250, not 256.
+     - The sinc3 output rate in slow-scan mode is 976.6 Hz, so its words cover 488 Hz of the 500 Hz band.
+     - minor
+     - SNDR and noise are computed over the full 500 Hz from the bitstream, kT/C uses OSR 250, and the datasheet states the 488 Hz.
+     - model_sndr_slow and noise_slow.
+   * - R12
+     - The toggle bench left the order of the MODE and clock changes open.
+     - A toggle with the benign order can pass while the other order fails.
+     - minor
+     - Each direction runs the riskier order, with the MODE edge in the middle of φ2.
+     - toggle_to_slow and toggle_to_fast.
+   * - R13
+     - A model with linear gain and a .noise density could not show the stretch limits.
+     - Distortion at 84 dB needs the gain held over the output swing, the model's noise must be a per-sample variance, and a 2^18-clock fast-scan record cannot resolve flicker below 16 Hz.
+     - minor
+     - The model takes gain against swing, per-sample noise and flicker density, and runs 2^20 clocks in fast-scan mode.
+     - model_sndr_fast_stretch and the model's own tests.
+   * - S1
+     - The dc benches judged only 10 window positions per input.
+     - Each DC input lasted 200 clocks. After 64 clocks of settling and a 127-bit window, 10 positions were left, too few to see the pattern error of all 64 phases.
+     - serious
+     - Each input is held for at least 256 clocks, and the measurement fails when fewer than 64 positions are judged.
+     - dc_fast and dc_slow, and the measurement tests (a run with 200-clock inputs must fail).
+   * - S2
+     - The SNDR tone was not fixed.
+     - A free tone can put a harmonic above the band edge, where SNDR does not count it. A 1.5 kHz tone in fast-scan mode has its third harmonic at 4.5 kHz, outside the 4 kHz band.
+     - serious
+     - A coherent tone below one fifth of the band in each mode, with every in-band harmonic counted. Not applied yet, because the model bench is not built.
+     - model_sndr_fast and model_sndr_slow, once the model bench exists.

@@ -32,6 +32,9 @@ demo: cells
 
 ic: cells
 	signoff sim $(CONFIG) ic --corner tt
+	signoff sim $(CONFIG) ic_op --corner tt
+	tclsh scripts/icfit.tcl build/signoff/dondualbias.sim.ic/spec/ic/tt/ic_sweep.dat > build/ic_fit.txt
+	tclsh scripts/icreport.tcl build/ic_fit.txt build/signoff/dondualbias.sim.ic_op/spec/ic_op/tt/ic_op.dat build/cells/ota.spice
 
 timing: cells
 	signoff sim $(CONFIG) timing --corner tt

@@ -11,7 +11,6 @@ rtemp kelvin 0 1k
 
 .control
 set num_threads=1
-set vdd0 = "$&vdd_value"
 set bad_op = 0
 set bad_referral = 0
 let boltzmann = 1.380649e-23
@@ -19,6 +18,9 @@ let boltzmann = 1.380649e-23
 foreach mode 1 0
   set hold = 0
   .include $ROOT/benches/settle.sp
+  if $bad_op = 1
+    break
+  end
   set tk = "$&v(kelvin)"
   if $mode = 1
     let band = 4000
@@ -61,8 +63,7 @@ foreach mode 1 0
   noise v(o1p,o1n) vtest lin 1 $band $band
   setplot noise1
   set base = "$&inoise_spectrum[0]"
-  alterparam rknown = 1e6
-  reset
+  alter rknown = 1e6
   op
   noise v(o1p,o1n) vtest lin 1 $band $band
   setplot noise1
@@ -73,7 +74,7 @@ foreach mode 1 0
   if abs(referral - 1) > 0.05
     set bad_referral = 1
   end
-  alterparam rknown = 1e-3
+  alter rknown = 1
 
   * root sum of the three terms
   let ota_term = $ota_in^2

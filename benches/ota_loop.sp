@@ -6,7 +6,6 @@
 set num_threads=1
 let stage = probe_stage
 set st = "$&stage"
-set vdd0 = "$&vdd_value"
 let worst_gain_1 = 1e9
 let worst_gain_0 = 1e9
 let worst_pm_1 = 1e9
@@ -21,6 +20,9 @@ set keep = const
 foreach mode 1 0
   foreach hold 1 0
     .include $ROOT/benches/settle.sp
+    if $bad_op = 1
+      break
+    end
 
     * differential loop
     alter @vpr{$st}p[acmag] = 1
@@ -96,6 +98,9 @@ foreach mode 1 0
     if $b < worst_gbw_$mode
       let worst_gbw_$mode = $b
     end
+  end
+  if $bad_op = 1
+    break
   end
 end
 

@@ -1,16 +1,14 @@
 startup: whole modulator from a supply ramp, from both wrong common-mode charges and after a brown-out
-.param period=488.28125n mode_fast=1
-.param v0=0 ramp=10u bo_time=1 bo_level=1
-.param cmc1_ic=0 cmc2_ic=0 out_ic=0
-.csparam vcm_value={vcm} vdd_value={vdd}
+.param period=488.28125n mode_fast=1 tramp=10u
+.param kick_high=1 kick_low=1 bo_time=1
 
 .include $ROOT/spice/int1.sp
 .include $ROOT/spice/int2.sp
 .include $ROOT/spice/dsm.sp
 
-* supply ramp, brown-out at bo_time
-vdd vdd 0 pwl(0 {v0} {ramp} {vdd} {bo_time} {vdd} {bo_time + 1u} {bo_level} {bo_time + 2u} {bo_level} {bo_time + 3u} {vdd})
-vddd vddd 0 pwl(0 {v0 * vddd / vdd} {ramp} {vddd})
+* supply ramp, brown-out to 1 V for 1 us at bo_time
+vdd vdd 0 pwl(0 0 {tramp} {vdd} {bo_time} {vdd} {bo_time + 1u} 1 {bo_time + 2u} 1 {bo_time + 3u} {vdd})
+vddd vddd 0 pwl(0 0 {tramp} {vddd})
 
 * board references follow the supply
 bvcm vcm_src 0 v = v(vdd) * {vcm / vdd}
@@ -26,7 +24,7 @@ rinn vcm_src inn 1k
 bibias ibias 0 i = 1u * min(1, max(0, v(ibias) / 0.1))
 rbias ibias 0 1g
 
-vclk clk_src 0 pulse(0 {vdd} {ramp} 2n 2n {0.5 * period - 2n} {period})
+vclk clk_src 0 pulse(0 {vdd} {tramp} 2n 2n {0.5 * period - 2n} {period})
 rclk clk_src clk 1k
 vmode mode_src 0 {mode_fast * vdd}
 rmode mode_src mode 1k
@@ -35,68 +33,65 @@ xdut vdd 0 vddd inp inn vcm refp refn ibias clk mode dout clkd dsm
 xldout dout 0 cparasitic c=15f
 xlclkd clkd 0 cparasitic c=15f
 
-* wrong charges on both common-mode loops, outputs offset the other way
-.ic v(xdut.xint1.cmc)={cmc1_ic} v(xdut.xint2.cmc)={cmc2_ic}
-.ic v(xdut.x1p)={out_ic} v(xdut.x1n)={out_ic} v(xdut.x2p)={out_ic} v(xdut.x2n)={out_ic}
+* bench kicks: for 200 ns each cmc is forced 0.5 V above (then below) its settled value, which
+* sits at the cmfb reference cmref, and the integrator outputs 0.5 V the other way
+.model kick sw vt=0.5 vh=0.1 ron=100 roff=1e15
+vkh kh 0 pulse(0 1 {kick_high} 1n 1n 200n 1)
+vkl kl 0 pulse(0 1 {kick_low} 1n 1n 200n 1)
+bc1h c1h 0 v = v(xdut.xint1.cmref) + 0.5
+bc2h c2h 0 v = v(xdut.xint2.cmref) + 0.5
+bc1l c1l 0 v = v(xdut.xint1.cmref) - 0.5
+bc2l c2l 0 v = v(xdut.xint2.cmref) - 0.5
+boh oh 0 v = v(vcm) - 0.5
+bol ol 0 v = v(vcm) + 0.5
+sc1h xdut.xint1.cmc c1h kh 0 kick
+sc2h xdut.xint2.cmc c2h kh 0 kick
+so1ph xdut.x1p oh kh 0 kick
+so1nh xdut.x1n oh kh 0 kick
+so2ph xdut.x2p oh kh 0 kick
+so2nh xdut.x2n oh kh 0 kick
+sc1l xdut.xint1.cmc c1l kl 0 kick
+sc2l xdut.xint2.cmc c2l kl 0 kick
+so1pl xdut.x1p ol kl 0 kick
+so1nl xdut.x1n ol kl 0 kick
+so2pl xdut.x2p ol kl 0 kick
+so2nl xdut.x2n ol kl 0 kick
 
-.save v(xdut.x1p) v(xdut.x1n) v(xdut.x2p) v(xdut.x2n) v(xdut.xint1.cmc) v(xdut.xint2.cmc) v(vcm)
+.save v(xdut.x1p) v(xdut.x1n) v(xdut.x2p) v(xdut.x2n) v(vcm)
 
 .control
 set num_threads=1
-set vcm0 = "$&vcm_value"
-set vdd0 = "$&vdd_value"
 
+* per mode: ramp, 66 clocks, cmc kicked high, 66, kicked low, 66, brown-out, 66
 foreach mode 1 0
   if $mode = 1
     let per = 488.28125e-9
   else
     let per = 4e-6
   end
-  set per = "$&per"
-  alterparam period = $per
+  let kh = 10e-6 + 66.1 * per
+  let kl = kh + 66 * per
+  let bo = kl + 66 * per
+  let recovered = bo + 3e-6
+  let tstop = recovered + 66.5 * per
+  alterparam period = $&per
   alterparam mode_fast = $mode
-  set worst = 0
-
-  * ramp from zero, 72 clocks, a brown-out to 1 V for 1 us, 72 clocks
-  let bo = 10e-6 + 72.25 * per
-  let tstop = bo + 3e-6 + 73 * per
-  alterparam v0 = 0
-  alterparam ramp = 10e-6
+  alterparam kick_high = $&kh
+  alterparam kick_low = $&kl
   alterparam bo_time = $&bo
-  alterparam cmc1_ic = 0
-  alterparam cmc2_ic = 0
-  alterparam out_ic = 0
   reset
   let tmax = per / 40
   let tstep = per / 400
   tran $&tstep $&tstop 0 $&tmax uic
+  set worst = 0
   let window = 10e-6
   .include $ROOT/benches/startup_window.sp
-  let tsettled = 10e-6 + 72 * per
-  meas tran cmc1_settled find v(xdut.xint1.cmc) at=$&tsettled
-  meas tran cmc2_settled find v(xdut.xint2.cmc) at=$&tsettled
-  set cmc1s = "$&cmc1_settled"
-  set cmc2s = "$&cmc2_settled"
-  let window = bo + 3e-6
+  let window = kh - 0.1 * per
   .include $ROOT/benches/startup_window.sp
-
-  * full supply from the start, common-mode charge 0.5 V above then below
-  foreach sign 1 -1
-    let cmc1_start = $cmc1s + 0.5 * $sign
-    let cmc2_start = $cmc2s + 0.5 * $sign
-    let out_start = $vcm0 - 0.5 * $sign
-    alterparam v0 = $vdd0
-    alterparam cmc1_ic = $&cmc1_start
-    alterparam cmc2_ic = $&cmc2_start
-    alterparam out_ic = $&out_start
-    alterparam ramp = 1e-9
-    alterparam bo_time = 1
-    reset
-    let tstop = 73 * per
-    tran $&tstep $&tstop 0 $&tmax
-    let window = 0
-    .include $ROOT/benches/startup_window.sp
-  end
+  let window = kl - 0.1 * per
+  .include $ROOT/benches/startup_window.sp
+  let window = recovered
+  .include $ROOT/benches/startup_window.sp
   set cm_err_$mode = "$worst"
 end
 

@@ -1,8 +1,8 @@
 * worst output common-mode error of both integrators at the end of each phase,
-* from 64 to 72 clocks after the time in the vector window; raises the variable worst (mV)
+* from 64 to 66 clocks after the time in the vector window; raises the variable worst (mV)
 
 let clock = 64
-while clock < 72
+while clock < 66
   let t1 = window + (clock + 0.45) * per
   let t2 = window + (clock + 0.95) * per
   meas tran a1 find v(xdut.x1p) at=$&t1

@@ -47,6 +47,8 @@ proc main {arguments} {
         err_neg_pct [format %.4f [dict get $negative worst_pct]] \
         positions_pos [dict get $positive positions] \
         positions_neg [dict get $negative positions] \
+        sinc2_pos [format %.5f [dict get $positive mean]] \
+        sinc2_neg [format %.5f [dict get $negative mean]] \
         power_uw [format %.3f [measure::power $wave $supplies $power_from $power_to]]]
 
     # second transient with MODE held high

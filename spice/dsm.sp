@@ -15,7 +15,17 @@ xcmp vdd vss x2p x2n p1 d db comparator
 xsel vdd vss d db p2 selp selpb seln selnb dacsel
 xout vdd vddd vss d clk dout clkd outbuf
 
-* estimated wire loads: phase lines run across both integrators
+* estimated wire loads: references, input and phase lines run across both integrators
+* the vcm, refp and refn loads also keep those nets from being a picosecond node behind the
+* 100 ohm bench source when every switch on them is open
+xwvcm vcm vss cparasitic c=80f
+xwrefp refp vss cparasitic c=80f
+xwrefn refn vss cparasitic c=80f
+xwinp inp vss cparasitic c=20f
+xwinn inn vss cparasitic c=20f
+xwclk clk vss cparasitic c=20f
+xwmode mode vss cparasitic c=20f
+xwibias ibias vss cparasitic c=10f
 xwp1 p1 vss cparasitic c=40f
 xwp1b p1b vss cparasitic c=40f
 xwp1e p1e vss cparasitic c=30f

@@ -432,6 +432,8 @@ err_pos_pct = 1.0000
 err_neg_pct = 0.3000
 positions_pos = 66
 positions_neg = 66
+sinc2_pos = 0.25000
+sinc2_neg = -0.50000
 power_uw = 67.200
 power_fastbias_uw = 265.200}
 
@@ -442,6 +444,8 @@ err_pos_pct = 0.3000
 err_neg_pct = 1.0000
 positions_pos = 66
 positions_neg = 66
+sinc2_pos = 0.25000
+sinc2_neg = -0.50000
 power_uw = 67.200}
 
 test dcpost-1.3 {run folder from SIGNOFF_DIR} -setup {
@@ -457,6 +461,8 @@ err_pos_pct = 0.0000
 err_neg_pct = 0.0000
 positions_pos = 66
 positions_neg = 66
+sinc2_pos = 0.25000
+sinc2_neg = -0.50000
 power_uw = 67.200}}
 
 test dcpost-1.4 {inputs held 200 clocks fail} -body {

@@ -1,0 +1,47 @@
+Design failures
+===============
+
+Each entry is a failure met while the modulator was brought up, with its cause and the fix now in the design or the benches.
+
+Operating point of the whole modulator
+--------------------------------------
+
+``.op`` of the modulator failed (gmin and source stepping, then the transient operating point), because both OTA input pairs, both CMC nodes and the CMFB capacitor plates are set by charge alone and have no DC path.
+The whole-circuit benches therefore power up from zero: VDD and VDDD ramp in 5 us, the bench references follow VDD, and the transient starts with ``uic``.
+This is also the start-up the chip sees.
+
+Poly resistors stall the transient
+----------------------------------
+
+With rppd resistors in the clock generator (the non-overlap delay) and in the OTA (the Miller nulling resistor), ngspice stopped with "timestep too small, trouble with node vcm" a few clocks into every modulator run, at both clock rates.
+The same netlist with those resistors replaced by ideal ones ran through, so the kit's rppd model (r3_cmc) is the trigger.
+The OTA's nulling resistor is now a complementary MOS pair in triode (15 to 30 kohm over swing and corners).
+The clock generator's non-overlap delay is now the slow charge of each NOR output through its long series PMOS pair into the gate of a late-switching receiver inverter, with no capacitor or resistor. Its non-overlap spans 5.7 to 9.2 ns between the crossings (ff at 0 C and 3.6 V, ss at 85 C and 3.0 V).
+
+Milliohm resistors in the benches
+---------------------------------
+
+A 1 mohm resistor in series with the OTA input (the noise bench's known source at its idle value) and 1 mohm hold resistors made the AC fixture's transient stop with "timestep too small" at about 6 us.
+Both are 1 ohm now, whose noise is negligible against the OTA's.
+
+Solver tolerance
+----------------
+
+At the default ``reltol=1e-3`` the modulator stopped with "timestep too small" at the first clock edges whenever the transistor comparator was in the loop, with or without decoupling on the bench references and with ``rshunt``.
+Every modulator bench runs with ``method=gear reltol=1e-4 trtol=15 abstol=1e-14``.
+The tighter tolerance costs time points (see the timing record), and ``trtol=15`` wins part of it back.
+
+Holding the charge-set nodes for AC and noise
+---------------------------------------------
+
+Holding CMC at a fixed value left the output common mode undefined at DC, because the common-mode gain from CMC to the outputs is about 100 dB.
+Holding the OTA inputs at fixed values rails the outputs for the same reason.
+The AC and noise benches now tie each OTA input at DC to the output it is fed back from, and CMC to the output common mode, each through an inductor and a source set to the settled difference.
+During the settling transient the hold path is open (a 1e15 ohm series resistor), so it does not disturb the switched-capacitor operation.
+
+Leakage noise on the held summing node
+--------------------------------------
+
+At 85 C, ``.noise`` on the held phase-2 network shows 15 to 20 uV/rtHz at 1 Hz with a 1/f^2 slope.
+This is junction-leakage shot noise of the switches integrating on the virtual ground, which the sampled loop converts to a white term of about i/(Cs1 fs), some nV/rtHz.
+The noise estimate keeps the held-network figure, so it is pessimistic at low frequency.

@@ -43,7 +43,7 @@ Findings
      - At 4.2 µs per PSP evaluation, 250 devices and 350 to 500 timepoints per clock cost 1.0 to 1.5 s per clock. One model bench would take 20 to 28 minutes of a 30-minute bench limit.
      - serious
      - A 32-clock run is timed in each mode and the budget restated in timepoints. The step limit scales with the clock period, the model is split into an SNDR bench and an agreement bench, toggle and agreement get 60 minutes, and faults go on short benches.
-     - The recorded timing of a 32-clock dsm run in each mode, and the wall time of every CI run.
+     - The timing bench (32 clocks of the whole modulator in each mode, kept in *Timing record*), and the wall time of every CI run.
    * - R5
      - The dc bench had no decimated output for its second input.
      - With 200 clocks per input and windows that begin 64 clocks after a change, a decimate-by-64 grid aligned to the run start has no judged window at -0.5 FS, so err_neg_pct is missing.

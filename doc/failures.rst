@@ -24,6 +24,13 @@ Milliohm resistors in the benches
 A 1 mohm resistor in series with the OTA input (the noise bench's known source at its idle value) and 1 mohm hold resistors made the AC fixture's transient stop with "timestep too small" at about 6 us.
 Both are 1 ohm now, whose noise is negligible against the OTA's.
 
+The reference nets as picosecond nodes
+--------------------------------------
+
+Even with the poly resistors gone, about half of the runs stopped with "timestep too small, trouble with node vcm" at random points, during the supply ramp or hundreds of clocks in, with any ``trtol`` from 7 to 30 and with a 1 ohm source in place of the 100 ohm one.
+The bench drives VCM through 100 ohm, and on chip that net carried only the junctions of its switches, so with every switch open it was a node of a few picoseconds.
+VCM, REFP and REFN now carry their estimated wire loads of 80 fF each in dsm (the input, clock, mode and bias nets got theirs too), and a sample that had stopped at 33 us ran past that point (it was not run to the end).
+
 Solver tolerance
 ----------------
 

@@ -24,19 +24,22 @@ Milliohm resistors in the benches
 A 1 mohm resistor in series with the OTA input (the noise bench's known source at its idle value) and 1 mohm hold resistors made the AC fixture's transient stop with "timestep too small" at about 6 us.
 Both are 1 ohm now, whose noise is negligible against the OTA's.
 
-The reference nets as picosecond nodes
---------------------------------------
+Reference nets without wire load
+--------------------------------
 
 Even with the poly resistors gone, about half of the runs stopped with "timestep too small, trouble with node vcm" at random points, during the supply ramp or hundreds of clocks in, with any ``trtol`` from 7 to 30 and with a 1 ohm source in place of the 100 ohm one.
 The bench drives VCM through 100 ohm, and on chip that net carried only the junctions of its switches, so with every switch open it was a node of a few picoseconds.
-VCM, REFP and REFN now carry their estimated wire loads of 80 fF each in dsm (the input, clock, mode and bias nets got theirs too), and a sample that had stopped at 33 us ran past that point (it was not run to the end).
+VCM, REFP and REFN now carry their estimated wire loads of 80 fF each in dsm (the input, clock, mode and bias nets got theirs too).
+That was missing anyway, but it did not cure the failures: one sample ran past the point where it had stopped, while other runs still stopped (see the solver tolerance below).
 
 Solver tolerance
 ----------------
 
-At the default ``reltol=1e-3`` the modulator stopped with "timestep too small" at the first clock edges whenever the transistor comparator was in the loop, with or without decoupling on the bench references and with ``rshunt``.
-Every modulator bench runs with ``method=gear reltol=1e-4 trtol=15 abstol=1e-14``.
-The tighter tolerance costs time points (see the timing record), and ``trtol=15`` wins part of it back.
+At the default ``reltol=1e-3``, and equally with ``reltol=1e-4`` and any ``trtol`` from 7 to 30, most modulator runs stopped with "timestep too small" (always reported at node vcm) somewhere in the supply ramp or at a clock edge, often hundreds of clocks in.
+Changes to the bench (plain sources for the references, 10 pF on VCM, an ideal bias source, a clock without breakpoints) moved the failure but never removed it.
+A 100 Gohm shunt from every node to ground (``rshunt=1e11``) with ``reltol=1e-3 vntol=1e-5 abstol=1e-12``, as suggested in the IHP Open PDK issue thread "SG13G2_IOPad ngspice transient trouble with diode instance", ran a slow-scan sample past the clock edge where it had stopped, with 40 % fewer time points than ``reltol=1e-4``.
+Every bench runs with these options.
+The shunt leaks about 17 pA from a node at VCM, which the loop sees as an input offset of 66 uV in slow-scan mode and 8 uV in fast-scan mode.
 
 Holding the charge-set nodes for AC and noise
 ---------------------------------------------

@@ -13,15 +13,31 @@ Both integrators are bottom-plate sampled with Cs/Ci = 0.2 in cap_cmim (Cs1 = 1 
 
 ## Results
 
-Figures come from the schematic (no layout is drawn yet), at the typical corner unless a row says otherwise. The sign-off run at all three corners is the reference; signoff/pending lists every row that is not met yet, with its best figure.
+No row of the specification is met yet. Every whole-modulator transient (dc, toggle, start-up) stops in ngspice with "timestep too small" long before its judged windows, and the AC and noise benches do not reach a held operating point, so the sign-off run ends `SIGNOFF OPEN` with every row on the pending list (signoff/pending gives each reason). *Design failures* records what was tried.
 
-RESULTS_TABLE
+The block figures below come from the cells' own benches, run outside the sign-off tool on the schematic netlists at the typical corner unless stated. They were run once while the blocks were designed and are not part of the sign-off run.
+
+| block | figure | value | run |
+|---|---|---|---|
+| IC fit | Ispec per square, n (NMOS / PMOS) | 270 nA, 1.32 / 117 nA, 1.53 | ic bench, tt |
+| OTA1 | input-pair IC, fast / slow | 1.62 / 0.10 | operating point of OTA1 in its integrator network, tt |
+| OTA1 | DC gain, fast / slow | 100.9 / 104.6 dB | integrator network with bench-driven phases, loop probe at the OTA outputs |
+| OTA1 | GBW in phase 2, fast / slow | 14.1 / 1.55 MHz | same |
+| OTA1 | phase margin, worse phase, fast / slow | 79 / 61 degrees | same |
+| OTA1 | common-mode loop phase margin, fast / slow | 67 / 59 degrees | same |
+| OTA1 | quiescent current, fast / slow | 38.0 / 2.65 uA | same, averaged over the running transient |
+| clkgen | non-overlap, tt / ss_cold / ff_hot | 6.84 / 7.12 / 7.47 ns | clkgen with 100 fF on each output, both clock rates |
+| clkgen | VDD current, 2.048 MHz / 250 kHz | 8.38 / 1.02 uA | same |
+| comparator | decision time for 1 mV | 0.45 to 1.0 ns over the corners | comparator through 1 kohm with 1 pF, tt, ss_cold, ff_hot |
+| comparator | input offset, 20 mismatch samples | 8.1 mV sigma | same, mismatch models |
+
+The OTA figures were taken with the switch phases driven by bench pulse sources in place of the clock generator, and before the OTA's nulling resistor became a MOS pair, so they are indicative only.
 
 ## Getting started
 
 The project needs ngspice 45, xschem, tclsh 8.6 with tcllib, GNU make, the IHP SG13G2 kit under `$PDK_ROOT` (default /opt/pdk) and `signoff`, the sign-off command of this project's flow. Only a last line of `SIGNOFF PASS` from `signoff run` is signed off; `SIGNOFF OPEN` means every failure is on the pending list.
 
-Run the whole modulator in fast-scan mode with DC inputs of +0.25 and -0.5 FS at the typical corner. It prints the worst sinc2 error of each input, the mean sinc2 output and the power:
+Run the whole modulator in fast-scan mode with DC inputs of +0.25 and -0.5 FS at the typical corner. It prints the worst sinc2 error of each input, the mean sinc2 output and the power, once the transient runs through; at present it stops with "timestep too small" about 100 clocks in and prints the ngspice error instead:
 
     make demo
 
@@ -29,7 +45,7 @@ Build everything from source, run the Tcl tests and the whole sign-off:
 
     make test
 
-`make ic` prints the fitted specific currents and slope factors and the inversion coefficient of every OTA device in each mode, and `make timing` times a 32-clock run of the modulator in each mode.
+`make ic` prints the fitted specific currents and slope factors and the inversion coefficient of every OTA device in each mode, and `make timing` times a 32-clock run of the modulator in each mode (*Timing record*). Both rest on modulator transients and can stop the same way.
 
 ## Layout of the repository
 

@@ -84,6 +84,11 @@ foreach mode 1 0
   let tstep = per / 400
   tran $&tstep $&tstop 0 $&tmax uic
   set worst = 0
+  set ok_$mode = 1
+  let reached = time[length(time) - 1]
+  if reached < tstop - per
+    set ok_$mode = 0
+  end
   let window = 10e-6
   .include $ROOT/benches/startup_window.sp
   let window = kh - 0.1 * per
@@ -95,7 +100,12 @@ foreach mode 1 0
   set cm_err_$mode = "$worst"
 end
 
-echo "cm_err_fast_mv = $cm_err_1"
-echo "cm_err_slow_mv = $cm_err_0"
+* a transient that stopped short prints no figure
+if $ok_1 = 1
+  echo "cm_err_fast_mv = $cm_err_1"
+end
+if $ok_0 = 1
+  echo "cm_err_slow_mv = $cm_err_0"
+end
 .endc
 .end

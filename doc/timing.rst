@@ -31,4 +31,4 @@ CI budget
 One sign-off run simulates 14 dc runs of 547 clocks (three corners and four mismatch samples, both modes), three toggle runs of 771 clocks, three start-up benches of about 560 clocks, up to ten settling transients of 37 clocks in each AC and noise bench at each corner, and 64 clocks each for the timing and IC benches: about 12,900 clocks.
 At 2.9 s per clock that is 37,000 CPU seconds, or 78 minutes on 8 cores, against a 30-minute aim and the 120-minute limit.
 
-The last CI run of this tree (``.ci/run`` in a fresh clone on 8 cores) took 1077 s, far below that estimate only because every modulator transient stops early with "timestep too small" (see *Design failures*).
+The last two CI runs (``.ci/run`` in a fresh clone on 8 cores) took 1077 s and 1183 s, far below that estimate only because every modulator transient stops early with "timestep too small" (see *Design failures*).

@@ -103,7 +103,7 @@ Findings
      - Each DC input lasted 200 clocks. After 64 clocks of settling and a 127-bit window, 10 positions were left, too few to see the pattern error of all 64 phases.
      - serious
      - Each input is held for at least 256 clocks, and the measurement fails when fewer than 64 positions are judged.
-     - dc_fast and dc_slow with the goals on positions_pos and positions_neg of the sign-off configuration, and the measurement tests (a run with 200-clock inputs must fail).
+     - dc_fast and dc_slow with the goals on positions_pos and positions_neg of the sign-off configuration (pending while the dc transients stop early), and the measurement tests (a run with 200-clock inputs must fail).
    * - S2
      - The SNDR tone was not fixed.
      - A free tone can put a harmonic above the band edge, where SNDR does not count it. A 1.5 kHz tone in fast-scan mode has its third harmonic at 4.5 kHz, outside the 4 kHz band.

@@ -16,8 +16,6 @@ xsel vdd vss d db p2 selp selpb seln selnb dacsel
 xout vdd vddd vss d clk dout clkd outbuf
 
 * estimated wire loads: references, input and phase lines run across both integrators
-* the vcm, refp and refn loads also keep those nets from being a picosecond node behind the
-* 100 ohm bench source when every switch on them is open
 xwvcm vcm vss cparasitic c=80f
 xwrefp refp vss cparasitic c=80f
 xwrefn refn vss cparasitic c=80f

@@ -18,9 +18,9 @@ rrefp refp_src refp 100
 brefn refn_src 0 v = v(vdd) * {(vcm - 0.75) / vdd}
 rrefn refn_src refn 100
 
-* bias current: 1 uA drawn from the chip's diode by a sink with about 0.1 V of compliance,
+* bias current: 1 uA drawn from the chip's diode by a smooth sink with about 0.1 V of compliance,
 * with 1 Gohm of leakage
-bibias ibias 0 i = 1u * min(1, max(0, v(ibias) / 0.1))
+bibias ibias 0 i = 1u * tanh(v(ibias) / 0.05)
 rbias ibias 0 1g
 
 * clock and mode pad drivers

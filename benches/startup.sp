@@ -21,7 +21,7 @@ rinp vcm_src inp 1k
 rinn vcm_src inn 1k
 
 * bias sink with about 0.1 V of compliance, as the transistor that draws it
-bibias ibias 0 i = 1u * min(1, max(0, v(ibias) / 0.1))
+bibias ibias 0 i = 1u * tanh(v(ibias) / 0.05)
 rbias ibias 0 1g
 
 vclk clk_src 0 pulse(0 {vdd} {tramp} 2n 2n {0.5 * period - 2n} {period})

@@ -35,11 +35,11 @@ xcsn3 topn botn cap_cmim w=5.72u l=5.72u
 xcsn4 topn botn cap_cmim w=5.72u l=5.72u
 xcsn5 topn botn cap_cmim w=5.72u l=5.72u
 
-* cd2, two 50 fF units per side, top plates fixed on the summing nodes
-xcdp1 sump dacp cap_cmim w=5.72u l=5.72u
-xcdp2 sump dacp cap_cmim w=5.72u l=5.72u
-xcdn1 sumn dacn cap_cmim w=5.72u l=5.72u
-xcdn2 sumn dacn cap_cmim w=5.72u l=5.72u
+* cd2, two 50 fF units per side, top plates on the switched cs2 top plates so cd2 empties in phase 1
+xcdp1 topp dacp cap_cmim w=5.72u l=5.72u
+xcdp2 topp dacp cap_cmim w=5.72u l=5.72u
+xcdn1 topn dacn cap_cmim w=5.72u l=5.72u
+xcdn2 topn dacn cap_cmim w=5.72u l=5.72u
 
 * ci2, twenty-five 50 fF units per side
 xcip1 sump outp cap_cmim w=5.72u l=5.72u

@@ -15,7 +15,9 @@ vinp inp_src 0 pwl(0 0 {tramp} {vcm + 0.75 * upos} {tchange} {vcm + 0.75 * upos}
 vinn inn_src 0 pwl(0 0 {tramp} {vcm - 0.75 * upos} {tchange} {vcm - 0.75 * upos} {tchange + 2n} {vcm - 0.75 * uneg})
 
 .save v(clkd) v(dout) i(vdd) i(vddd)
-.tran {period / 400} {tstop} 0 {period / 40} uic
+* steps of at most 25 ns: with 100 ns steps some mismatch samples stopped in the supply ramp
+* near VDD = 0.55 V, where every latch and gate starts to gain at once
+.tran {period / 400} {tstop} 0 {period / 160} uic
 
 .control
 set num_threads=1
@@ -35,15 +37,16 @@ echo power_from = $&p_tpos >> params.txt
 echo power_to = $&p_tstop >> params.txt
 
 * the same modulator held at fast-scan bias for 32 clocks, power from the last 16
-alterparam fastbias = 1
-reset
+* the times go to params.txt before the second run, whose plot hides this one's vectors
 let t32 = p_tramp + 32 * p_period
 let t16 = p_tramp + 16 * p_period
 let tstep = p_period / 400
-let tmax = p_period / 40
-tran $&tstep $&t32 0 $&tmax uic
-wrdata fastbias.txt i(vdd) i(vddd)
+let tmax = p_period / 160
 echo fastbias_from = $&t16 >> params.txt
 echo fastbias_to = $&t32 >> params.txt
+alterparam fastbias = 1
+reset
+tran $&tstep $&t32 0 $&tmax uic
+wrdata fastbias.txt i(vdd) i(vddd)
 .endc
 .end

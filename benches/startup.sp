@@ -66,8 +66,10 @@ set num_threads=1
 foreach mode 1 0
   if $mode = 1
     let per = 488.28125e-9
+    let limit = per / 40
   else
     let per = 4e-6
+    let limit = per / 160
   end
   let kh = 10e-6 + 66.1 * per
   let kl = kh + 66 * per
@@ -80,7 +82,7 @@ foreach mode 1 0
   alterparam kick_low = $&kl
   alterparam bo_time = $&bo
   reset
-  let tmax = per / 40
+  let tmax = limit
   let tstep = per / 400
   tran $&tstep $&tstop 0 $&tmax uic
   set worst = 0

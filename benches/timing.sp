@@ -14,16 +14,18 @@ foreach mode 1 0
   if $mode = 1
     let per = 488.28125e-9
     set name = fast
+    let limit = per / 40
   else
     let per = 4e-6
     set name = slow
+    let limit = per / 160
   end
   alterparam period = $&per
   alterparam fastbias = $mode
   reset
   let tstop = 5e-6 + 32 * per
   let tstep = per / 400
-  let tmax = per / 40
+  let tmax = limit
   tran $&tstep $&tstop 0 $&tmax uic
   rusage trantime > cpu_{$name}.txt
   let points = length(time) / 32

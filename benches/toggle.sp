@@ -9,10 +9,10 @@ toggle: modulator at +0.25 FS, fast-scan 128 clocks, slow-scan 320, fast-scan 32
 .include $ROOT/benches/dsm_fixture.sp
 
 * the clock slows at the first rising edge after mode falls, and speeds up before mode rises
-vfast1 fast1 0 pulse(0 {vdd} {tramp + 0.25 * tfast} 2n 2n {0.5 * tfast - 2n} {tfast})
-vslow slow 0 pulse(0 {vdd} {t1} 2n 2n {0.5 * tslow - 2n} {tslow})
-vfast2 fast2 0 pulse(0 {vdd} {t2} 2n 2n {0.5 * tfast - 2n} {tfast})
-bclk clk_src 0 v = time < {t1} ? v(fast1) : (time < {t2} ? v(slow) : v(fast2))
+* three counted pulse trains in series make one clock with no kink in its source
+vfast1 clk_a 0 pulse(0 {vdd} {tramp + 0.25 * tfast} 2n 2n {0.5 * tfast - 2n} {tfast} 128)
+vslow clk_b clk_a pulse(0 {vdd} {t1} 2n 2n {0.5 * tslow - 2n} {tslow} 320)
+vfast2 clk_src clk_b pulse(0 {vdd} {t2} 2n 2n {0.5 * tfast - 2n} {tfast})
 
 * mode edges in the middle of phase 2
 vmode mode_src 0 pwl(0 {vdd} {t1 - 0.25 * tfast} {vdd} {t1 - 0.25 * tfast + 2n} 0 {t2 + 0.75 * tfast} 0 {t2 + 0.75 * tfast + 2n} {vdd})
@@ -20,7 +20,7 @@ vinp inp_src 0 pwl(0 0 {tramp} {vcm + 0.75 * u})
 vinn inn_src 0 pwl(0 0 {tramp} {vcm - 0.75 * u})
 
 .save v(clkd) v(dout) v(mode)
-.tran {tfast / 400} {tstop} 0 {tfast / 10} uic
+.tran {tfast / 400} {tstop} 0 {tfast / 20} uic
 
 .control
 set num_threads=1

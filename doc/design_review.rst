@@ -110,3 +110,49 @@ Findings
      - serious
      - A coherent tone below one fifth of the band in each mode, with every in-band harmonic counted. Not applied yet, because the model bench is not built.
      - model_sndr_fast and model_sndr_slow, once the model bench exists.
+
+Findings on the first built modulator
+-------------------------------------
+
+R14 to R18 come from reading the netlists and waveforms of the first built modulator and rerunning its decks.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 14 26 6 28 22
+
+   * -
+     - Finding
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - R14
+     - Cd2 took back in φ1 the charge it gave in φ2.
+     - tt, fast-scan, +0.25 FS: with Cd2's top plates on int2's summing nodes, x2 stepped by ±0.118 V in every φ1, both integrators railed and the worst sinc2 window was 6.0 to 7.1% FS.
+     - serious
+     - Cd2's top plates sit on Cs2's switched top plates (VCM in φ1, the summing node in φ2), so Cd2 is emptied in φ1 and gives its charge only in φ2.
+     - The loop bench, which fits a1, a2 and b2 from the integrator outputs of the whole modulator in each mode and checks that x2 holds still in φ1 (goals of the sign-off configuration), and the dc rows.
+   * - R15
+     - The transient step control was blind and its integration method rang.
+     - Every whole-modulator run stopped with "timestep too small" before its judged windows. The default chgtol ignored the charge of most nodes, and the trapezoidal rule left the femtosecond internal nodes of the MOS models ringing.
+     - serious
+     - ``method=gear chgtol=1e-15 rshunt=1e11 vntol=1e-5 abstol=1e-12 reltol=1e-3`` at the default trtol, in the configuration's SPICE options.
+     - Every whole-modulator run of the sign-off at every corner and sample reaching its end.
+   * - R16
+     - Power-up passed through latch resolution on kinked bench sources.
+     - Slow-scan mismatch samples at tt stopped 0.8 to 1.1 µs into the supply ramp, near VDD = 0.55 V.
+     - serious
+     - Smooth bench sources (a tanh bias sink, counted pulse trains for the toggle clock), and a slow-scan step limit of 25 ns. A preference capacitor on the comparator's SR latch only moved the stop to another sample (*Design failures*).
+     - The dc_slow runs at every corner and sample, whose supply ramps now reach their ends, and the start-up bench, which keeps the ramp.
+   * - R17
+     - The CPU budget did not close.
+     - The benches as first built needed about 16,000 clocks at 3.8 s each, two hours on 8 cores.
+     - serious
+     - Fewer events per clock edge (R18), short start-up cases and the timing record of every bench.
+     - *Timing record*, with the wall time of the whole CI on a clean clone.
+   * - R18
+     - The clock generator drove floating nodes far beyond the rails.
+     - Its NOR stacks of long-channel PMOS and its long-channel delay inverters swung internal nodes from -4.8 V to +4.0 V at tt, and the ff_hot dc_fast run stopped on such an edge.
+     - serious
+     - A non-overlap generator of short-channel gates whose delay is set by a few loaded stages, with no middle node left floating.
+     - The clock-generator bench, which prints the non-overlap and the largest excursion of any internal node beyond the rails at each corner, and the dc_fast run at ff_hot reaching its end.

@@ -55,3 +55,26 @@ Leakage noise on the held summing node
 At 85 C, ``.noise`` on the held phase-2 network shows 15 to 20 uV/rtHz at 1 Hz with a 1/f^2 slope.
 This is junction-leakage shot noise of the switches integrating on the virtual ground, which the sampled loop converts to a white term of about i/(Cs1 fs), some nV/rtHz.
 The noise estimate keeps the held-network figure, so it is pessimistic at low frequency.
+
+Second-integrator DAC capacitor on the summing node
+---------------------------------------------------
+
+With Cd2's top plates wired to int2's summing nodes, Cd2 gave its charge in φ2 and took it back in φ1, when its bottom plates returned to VCM.
+The inner DAC path of the loop vanished over each cycle, x2 stepped by about 0.12 V in every φ1, both integrators railed and the sinc2 error reached 6 to 7% FS.
+Cd2's top plates now sit on Cs2's switched top-plate nodes, so Cd2 is emptied in φ1 with both plates at VCM and delivers its charge only in φ2.
+
+Slow-scan supply ramp
+---------------------
+
+With the step limit at a fortieth of the clock period (100 ns in slow-scan mode), some mismatch samples of dc_slow at tt stopped with "timestep too small" 0.83 us into the 5 us supply ramp, at VDD = 0.55 V.
+The waveforms up to the stop show no single culprit: the clock generator's input inverters, the mode inverters of the bias cell, the DAC select gates and the comparator all start to gain at that supply and move together, and the last accepted step was 56 ns long.
+The same sample ran through with a step limit of 25 or 50 ns, and with a larger ``trtol`` (a diagnostic only, since the step control must stay as it is).
+A 14 fF capacitor on DB as a power-up preference of the comparator's SR latch carried the failing sample through, but moved the stop to another sample, so it was not kept.
+The slow-scan benches now limit the step to 25 ns (a 160th of the period).
+The supply ramp and seven clocks of dc_slow then ran to their ends at tt with all four mismatch samples and at ss_cold and ff_hot, at 22% more time points.
+
+Fast-bias power window
+----------------------
+
+dc_slow printed nothing after a finished run, because its control block read the fast-bias window times after the second transient had made a new plot current.
+The window times are now written to params.txt before the second transient starts.

@@ -33,9 +33,8 @@ xdut vdd 0 vddd inp inn vcm refp refn ibias clk mode dout clkd dsm
 xldout dout 0 cparasitic c=15f
 xlclkd clkd 0 cparasitic c=15f
 
-* bench kicks: for 200 ns each cmc is forced 0.5 V above (then below) its settled value, which
+* bench kicks: for 200 ns a 100 ohm conductance forces each cmc 0.5 V above (then below) its settled value, which
 * sits at the cmfb reference cmref, and the integrator outputs 0.5 V the other way
-.model kick sw vt=0.5 vh=0.1 ron=100 roff=1e15
 vkh kh 0 pulse(0 1 {kick_high} 1n 1n 200n 1)
 vkl kl 0 pulse(0 1 {kick_low} 1n 1n 200n 1)
 bc1h c1h 0 v = v(xdut.xint1.cmref) + 0.5
@@ -44,18 +43,18 @@ bc1l c1l 0 v = v(xdut.xint1.cmref) - 0.5
 bc2l c2l 0 v = v(xdut.xint2.cmref) - 0.5
 boh oh 0 v = v(vcm) - 0.5
 bol ol 0 v = v(vcm) + 0.5
-sc1h xdut.xint1.cmc c1h kh 0 kick
-sc2h xdut.xint2.cmc c2h kh 0 kick
-so1ph xdut.x1p oh kh 0 kick
-so1nh xdut.x1n oh kh 0 kick
-so2ph xdut.x2p oh kh 0 kick
-so2nh xdut.x2n oh kh 0 kick
-sc1l xdut.xint1.cmc c1l kl 0 kick
-sc2l xdut.xint2.cmc c2l kl 0 kick
-so1pl xdut.x1p ol kl 0 kick
-so1nl xdut.x1n ol kl 0 kick
-so2pl xdut.x2p ol kl 0 kick
-so2nl xdut.x2n ol kl 0 kick
+bkc1h xdut.xint1.cmc c1h i = v(kh) * (v(xdut.xint1.cmc) - v(c1h)) / 100
+bkc2h xdut.xint2.cmc c2h i = v(kh) * (v(xdut.xint2.cmc) - v(c2h)) / 100
+bko1ph xdut.x1p oh i = v(kh) * (v(xdut.x1p) - v(oh)) / 100
+bko1nh xdut.x1n oh i = v(kh) * (v(xdut.x1n) - v(oh)) / 100
+bko2ph xdut.x2p oh i = v(kh) * (v(xdut.x2p) - v(oh)) / 100
+bko2nh xdut.x2n oh i = v(kh) * (v(xdut.x2n) - v(oh)) / 100
+bkc1l xdut.xint1.cmc c1l i = v(kl) * (v(xdut.xint1.cmc) - v(c1l)) / 100
+bkc2l xdut.xint2.cmc c2l i = v(kl) * (v(xdut.xint2.cmc) - v(c2l)) / 100
+bko1pl xdut.x1p ol i = v(kl) * (v(xdut.x1p) - v(ol)) / 100
+bko1nl xdut.x1n ol i = v(kl) * (v(xdut.x1n) - v(ol)) / 100
+bko2pl xdut.x2p ol i = v(kl) * (v(xdut.x2p) - v(ol)) / 100
+bko2nl xdut.x2n ol i = v(kl) * (v(xdut.x2n) - v(ol)) / 100
 
 .save v(xdut.x1p) v(xdut.x1n) v(xdut.x2p) v(xdut.x2n) v(vcm)
 

@@ -21,16 +21,18 @@ foreach mode 1 0
   if $mode = 1
     set per = 488.28125e-9
     set name = fast
+    set steps = 40
   else
     set per = 4e-6
     set name = slow
+    set steps = 160
   end
   alterparam period = $per
   alterparam fastbias = $mode
   reset
   let tstop = p_tramp + ($lead + $clocks + 0.25) * $per
   let tstep = $per / 400
-  let tmax = $per / 40
+  let tmax = $per / $steps
   tran $&tstep $&tstop 0 $&tmax uic
 
   * the second tran replaces this plot, so both files are written here

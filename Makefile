@@ -28,7 +28,7 @@ signoff: cells
 test: cells unit signoff
 
 demo: cells
-	signoff sim $(CONFIG) dc_fast --corner tt
+	signoff sim $(CONFIG) dc_fast --corner tt --samples 0 -j 1
 
 ic: cells
 	signoff sim $(CONFIG) ic --corner tt

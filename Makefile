@@ -6,8 +6,9 @@ CONFIG := signoff/dondualbias.toml
 CELLS := bias ota cmfb tgate comparator clkgen dacsel outbuf
 NETLISTS := $(CELLS:%=build/cells/%.spice)
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: all cells unit signoff test demo ic timing clean
+.PHONY: all cells layout picture unit signoff signoff-int1 test demo ic timing clean
 
 all: cells
 
@@ -18,6 +19,23 @@ build/cells/%.spice: cells/%.sch
 	@mkdir -p build/cells $(HOME)/.xschem
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory; set top_is_subckt 1' -o build/cells $<
 	@grep -q '^\.subckt $* ' $@ || { echo "no .subckt $* in $@"; rm -f $@; exit 1; }
+
+layout: build/layout/int1.gds
+
+# magic saves every cell in the folder it runs in, so it starts from an empty one
+build/layout/int1.gds: layout/int1.tcl
+	rm -rf build/layout
+	mkdir -p build/layout
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/int1.tcl > magic.log 2>&1 < /dev/null
+	@if grep -q '^int1.tcl:' build/layout/magic.log || [ ! -s $@ ]; then grep '^int1.tcl:' build/layout/magic.log; rm -f $@; exit 1; fi
+
+picture: build/int1.png
+
+build/int1.png: build/layout/int1.gds layout/png.py
+	klayout -zz -r layout/png.py -rd gds=$< -rd png=$@
+
+signoff-int1: cells layout
+	signoff run signoff/int1.toml
 
 unit:
 	tclsh tests/run.tcl

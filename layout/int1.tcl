@@ -1,0 +1,598 @@
+# first integrator: ota, cmfb, ten tgates and the cs1/ci1 array on a metal5 spine
+# run from build/layout: magic -dnull -noconsole -rcfile <kit magicrc> ../../layout/int1.tcl
+
+# device sizes from cells/ota.sch, cells/cmfb.sch and cells/tgate.sch
+# name kind drain gate source bulk w l fingers, with w the total width
+set ota_devices {
+    m1  p IREF  IREF  VDD   VDD  2    2   1
+    m2  p tail  IREF  VDD   VDD  16   2   8
+    m3  p xp    INP   tail  tail 32   1.5 4
+    m4  p xn    INN   tail  tail 32   1.5 4
+    m5  n xp    CMREF VSS   VSS  15.6 6.5 12
+    m6  n xn    CMREF VSS   VSS  15.6 6.5 12
+    m7  p gp    pd    VDD   VDD  4    2   2
+    m8  p gn    pd    VDD   VDD  4    2   2
+    m9  n gp    vbn2  xp    VSS  2    2   1
+    m10 n gn    vbn2  xn    VSS  2    2   1
+    m11 p xp    vbp2  gp    VDD  2    2   1
+    m12 p xn    vbp2  gn    VDD  2    2   1
+    m13 p OUTP  gp    VDD   VDD  18   2   10
+    m14 p OUTN  gn    VDD   VDD  18   2   10
+    m15 n OUTP  xp    VSS   VSS  8    2   10
+    m16 n OUTN  xn    VSS   VSS  8    2   10
+    m17 p vbn2  IREF  VDD   VDD  2    2   1
+    m18 n vbn2  vbn2  vbn1  VSS  2    2   1
+    m19 n vbn1  vbn1  VSS   VSS  0.8  2   1
+    m20 p vbp1  vbp1  VDD   VDD  1.8  2   1
+    m21 p vbp2  vbp2  vbp1  VDD  2    2   1
+    m22 n vbp2  vbn1  VSS   VSS  0.8  2   1
+    m23 p CMREF IREF  VDD   VDD  1    2   1
+    m24 n CMREF CMREF VSS   VSS  1.3  6.5 1
+    m25 n pd    CMC   VSS   VSS  2.6  6.5 2
+    m26 p pd    pd    VDD   VDD  2    2   1
+    m27 n OUTP  VDD   zp    VSS  0.7  2   1
+    m28 p zp    VSS   OUTP  VDD  1.9  2   1
+    m29 n OUTN  VDD   zn    VSS  0.7  2   1
+    m30 p zn    VSS   OUTN  VDD  1.9  2   1
+}
+# name top bottom side (um)
+set ota_caps {
+    c1 xp zp 13.3
+    c2 xn zn 13.3
+    c3 gp zp 13.3
+    c4 gn zn 13.3
+}
+set ota_rows {
+    {m5 m6}
+    {m15 m16 m9 m10 m18 m19 m22 m24 m25 m27 m29}
+    {m13 m14 m2 m1 m17 m23 m7 m8 m11 m12 m20 m21 m26 m28 m30 m3 m4}
+}
+set ota_ports {VDD VSS INP INN OUTP OUTN CMC CMREF IREF}
+
+set cmfb_devices {
+    m1  p VCM   P2B rpb   VDD 1   0.45 1
+    m2  n rpb   P2  VCM   VSS 0.5 0.45 1
+    m3  p CMREF P2B rpt   VDD 1   0.45 1
+    m4  n rpt   P2  CMREF VSS 0.5 0.45 1
+    m5  p OUTP  P1B rpb   VDD 1   0.45 1
+    m6  n rpb   P1  OUTP  VSS 0.5 0.45 1
+    m7  p CMC   P1B rpt   VDD 1   0.45 1
+    m8  n rpt   P1  CMC   VSS 0.5 0.45 1
+    m9  p VCM   P2B rnb   VDD 1   0.45 1
+    m10 n rnb   P2  VCM   VSS 0.5 0.45 1
+    m11 p CMREF P2B rnt   VDD 1   0.45 1
+    m12 n rnt   P2  CMREF VSS 0.5 0.45 1
+    m13 p OUTN  P1B rnb   VDD 1   0.45 1
+    m14 n rnb   P1  OUTN  VSS 0.5 0.45 1
+    m15 p CMC   P1B rnt   VDD 1   0.45 1
+    m16 n rnt   P1  CMC   VSS 0.5 0.45 1
+}
+set cmfb_caps {
+    c1 CMC OUTP 9.9
+    c2 rpt rpb  5.7
+    c3 CMC OUTN 9.9
+    c4 rnt rnb  5.7
+}
+set cmfb_rows {
+    {m2 m4 m6 m8 m10 m12 m14 m16}
+    {m1 m3 m5 m7 m9 m11 m13 m15}
+}
+set cmfb_ports {VDD VSS OUTP OUTN CMC CMREF VCM P1 P1B P2 P2B}
+
+set tgate_devices {
+    m1 p B ENB A VDD 2 0.45 1
+    m2 n A EN  B VSS 1 0.45 1
+}
+set tgate_rows {{m2 m1}}
+set tgate_ports {A B EN ENB VDD VSS}
+
+# int1 switches: instance A B EN ENB, from the int1 network
+set switches {
+    sinp inp  botp p1   p1b
+    sinn inn  botn p1   p1b
+    srpp refp botp selp selpb
+    srnp refn botp seln selnb
+    srnn refn botn selp selpb
+    srpn refp botn seln selnb
+    stcp topp vcm  p1e  p1eb
+    stcn topn vcm  p1e  p1eb
+    stsp topp sump p2e  p2eb
+    stsn topn sumn p2e  p2eb
+}
+
+# cs1 and ci1 units, bottom row first: A = ci1 p side, B = ci1 n side, a = cs1 p side, b = cs1 n side
+set unit 12.86
+set unit_pitch 16.0
+set array {
+    AAAAAAAA
+    BBBBBBBB
+    ABabbaBA
+    ABabbaBA
+    BBBBBBBB
+    AAAAAAAA
+}
+array set unit_top    {A sump B sumn a topp b topn D vss}
+array set unit_bottom {A outp B outn a botp b botn D vss}
+
+set int1_ports {vdd vss inp inn outp outn vcm refp refn iref p1 p1b p1e p1eb p2 p2b p2e p2eb selp selpb seln selnb}
+set int1_nets [concat $int1_ports {sump sumn topp topn botp botn cmc cmref}]
+
+set track_pitch 0.8
+set spine_pitch 1.0
+
+# drawing
+proc snap {v} { expr {round($v * 200) / 200.0} }
+
+proc rect {layer x1 y1 x2 y2} {
+    box values [snap [expr {min($x1, $x2)}]] [snap [expr {min($y1, $y2)}]] \
+        [snap [expr {max($x1, $x2)}]] [snap [expr {max($y1, $y2)}]]
+    paint $layer
+}
+
+proc dot {layer x y size} {
+    set h [expr {$size / 2.0}]
+    rect $layer [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}]
+}
+
+proc vwire {layer x y1 y2 width} {
+    set h [expr {$width / 2.0}]
+    rect $layer [expr {$x - $h}] $y1 [expr {$x + $h}] $y2
+}
+
+proc hwire {layer y x1 x2 width} {
+    set h [expr {$width / 2.0}]
+    rect $layer $x1 [expr {$y - $h}] $x2 [expr {$y + $h}]
+}
+
+proc bbox {instance} {
+    select cell $instance
+    set found [box values]
+    select clear
+    return $found
+}
+
+proc pin {net layer x y} {
+    dot $layer $x $y 0.2
+    label $net c $layer
+    port make
+}
+
+# transistors
+# Each finger's stripe, gate pad and the guard ring corner go down or up on metal3 to a metal4 track.
+# The positions below follow the kit generator: finger pitch l + 0.38, gate pads 0.22 beyond the channel,
+# ring 0.51 outside the outer stripes and 0.59 below the channel.
+proc mos {name spec x y} {
+    lassign $spec kind drain gate source bulk w l fingers
+    set finger [expr {double($w) / $fingers}]
+    set device [expr {$kind eq "p" ? "sg13_hv_pmos" : "sg13_hv_nmos"}]
+    box values $x $y $x $y
+    magic::gencell sg13g2::$device $name w $finger l $l nf $fingers guard 1
+    lassign [bbox $name] x1 y1 x2 y2
+    select cell $name
+    move e [expr {$x - $x1}]
+    move n [expr {$y - $y1}]
+    lassign [bbox $name] x1 y1 x2 y2
+    set cx [expr {($x1 + $x2) / 2.0}]
+    set cy [expr {($y1 + $y2) / 2.0}]
+    set pitch [expr {$l + 0.38}]
+    set half [expr {$finger / 2.0}]
+    set ends {}
+
+    for {set k 0} {$k <= $fingers} {incr k} {
+        set sx [expr {$cx + ($k - $fingers / 2.0) * $pitch}]
+        lappend ends [list [expr {$k % 2 ? $source : $drain}] $sx [expr {$cy + 0.2}] down]
+        dot via2 $sx $cy 0.2
+    }
+
+    # metal2 minimum area on short stripes and narrow gate pads
+    if {$fingers == 1 && $finger < 0.85} {
+        set left [expr {$cx - $pitch / 2.0}]
+        set right [expr {$cx + $pitch / 2.0}]
+        set top [expr {$cy + $half - 0.03}]
+        rect metal2 [expr {$left - 0.3}] [expr {-$top + 2 * $cy}] [expr {$left + 0.1}] $top
+        rect metal2 [expr {$right - 0.1}] [expr {-$top + 2 * $cy}] [expr {$right + 0.3}] $top
+    }
+    set pad [expr {$pitch - 0.6}]
+    for {set k 0} {$k < $fingers} {incr k} {
+        set gx [expr {$cx + ($k + 0.5 - $fingers / 2.0) * $pitch}]
+        set gy [expr {$cy + $half + 0.22}]
+        if {$pad < 0.5} {
+            rect metal2 [expr {$gx - $pad / 2}] [expr {$gy - 0.14}] [expr {$gx + $pad / 2}] [expr {$gy + 0.6}]
+            rect metal2 [expr {$gx - $pad / 2}] [expr {2 * $cy - $gy + 0.14}] [expr {$gx + $pad / 2}] [expr {2 * $cy - $gy - 0.6}]
+        }
+        dot via2 $gx $gy 0.2
+        lappend ends [list $gate $gx [expr {$gy - 0.2}] up]
+    }
+
+    set rx [expr {$cx - $fingers * $pitch / 2.0 - 0.51}]
+    set ry [expr {$cy - $half - 0.59}]
+    dot metal1 $rx $ry 0.36
+    dot via1 $rx $ry 0.2
+    rect metal2 [expr {$rx - 0.1}] [expr {$ry + 0.15}] [expr {$rx + 0.1}] [expr {$ry - 0.65}]
+    dot via2 $rx [expr {$ry - 0.5}] 0.2
+    lappend ends [list $bulk $rx [expr {$ry - 0.3}] down]
+    return $ends
+}
+
+# mim capacitor: bottom plate through a metal5 tab corner, top plate through a topmetal1 tab to the left
+proc mim {name top bottom side x y} {
+    set plate [expr {$side / 2.0 + 0.6}]
+    box values $x $y $x $y
+    magic::gencell sg13g2::cap_cmim $name w $side l $side
+    lassign [bbox $name] x1 y1 x2 y2
+    set cx [expr {($x1 + $x2) / 2.0}]
+    set cy [expr {($y1 + $y2) / 2.0}]
+    set edge [expr {$cx - $side / 2.0}]
+    set ends {}
+
+    set bx [expr {$cx + 2.0}]
+    set by [expr {$cy - $side / 2.0 - 0.3}]
+    dot via4 $bx $by 0.2
+    vwire metal4 $bx [expr {$cy - $plate - 0.7}] [expr {$by + 0.1}] 0.3
+    dot via3 $bx [expr {$cy - $plate - 0.5}] 0.2
+    lappend ends [list $bottom $bx [expr {$cy - $plate - 0.3}] down]
+
+    set tx [expr {$edge - 2.4}]
+    rect metal6 [expr {$edge - 3.2}] [expr {$cy - 0.82}] [expr {$edge + 1.0}] [expr {$cy + 0.82}]
+    rect metal5 [expr {$tx - 0.5}] [expr {$cy - 1.6}] [expr {$tx + 0.5}] [expr {$cy + 0.5}]
+    dot via5 $tx $cy 0.62
+    dot via4 $tx [expr {$cy - 1.2}] 0.2
+    vwire metal4 $tx [expr {$cy - 2.0}] [expr {$cy - 1.05}] 0.3
+    dot via3 $tx [expr {$cy - 1.8}] 0.2
+    lappend ends [list $top $tx [expr {$cy - 1.6}] down]
+    return [list $ends [expr {$cx + $plate}]]
+}
+
+# one bundle of metal4 tracks; returns net -> y
+proc bundle {nets y} {
+    global track_pitch
+    set found {}
+    foreach net $nets {
+        if {![dict exists $found $net]} {
+            dict set found $net $y
+            set y [expr {$y + $track_pitch}]
+        }
+    }
+    return $found
+}
+
+proc nets_of {ends direction} {
+    set found {}
+    foreach end $ends {
+        lassign $end net x y way
+        if {$way eq $direction && $net ni $found} { lappend found $net }
+    }
+    return $found
+}
+
+# metal3 from each end to its track, and a via3 on it
+proc drop {ends tracks direction} {
+    foreach end $ends {
+        lassign $end net x y way
+        if {$way ne $direction} continue
+        set ty [dict get $tracks $net]
+        set over [expr {$ty > $y ? 0.25 : -0.25}]
+        vwire metal3 $x $y [expr {$ty + $over}] 0.2
+        dot via3 $x $ty 0.2
+    }
+}
+
+# a leaf of transistor rows and a row of capacitors on top, bottom row first
+# Every bundle spans the leaf; nets in more than one bundle meet on metal3 risers at the right.
+proc leaf {cell devices caps rows ports} {
+    global track_pitch leaf_tracks leaf_edge
+    load $cell -silent
+    set specs {}
+    foreach {name kind drain gate source bulk w l fingers} $devices {
+        dict set specs $name [list $kind $drain $gate $source $bulk $w $l $fingers]
+    }
+    set bundles {}
+    set xmax 0
+    set y 0.5
+
+    foreach row $rows {
+        set low {}
+        set high {}
+        foreach name $row {
+            lassign [dict get $specs $name] kind drain gate source bulk
+            foreach net [list $drain $source $bulk] { if {$net ni $low} { lappend low $net } }
+            if {$gate ni $high} { lappend high $gate }
+        }
+        set tracks [bundle $low $y]
+        set y [expr {$y + [llength $low] * $track_pitch + 1.0}]
+        set x 0
+        set previous ""
+        set ends {}
+        set top $y
+        foreach name $row {
+            set spec [dict get $specs $name]
+            set well "[lindex $spec 0][lindex $spec 4]"
+            if {$previous ne "" && $well ne $previous} { set x [expr {$x + 2.0}] }
+            if {$well eq $previous && [lindex $spec 0] eq "p"} { set x [expr {$x - 1.0}] }
+            set previous $well
+            set ends [concat $ends [mos $name $spec $x $y]]
+            lassign [bbox $name] x1 y1 x2 y2
+            set x [expr {$x2 + 1.0}]
+            set top [expr {max($top, $y2)}]
+        }
+        set xmax [expr {max($xmax, $x)}]
+        drop $ends $tracks down
+        set y [expr {$top + 1.0}]
+        set gates [bundle $high $y]
+        drop $ends $gates up
+        set y [expr {$y + [llength $high] * $track_pitch + 1.0}]
+        lappend bundles $tracks $gates
+    }
+
+    if {[llength $caps]} {
+        set nets {}
+        foreach {name top bottom side} $caps {
+            foreach net [list $top $bottom] { if {$net ni $nets} { lappend nets $net } }
+        }
+        set tracks [bundle $nets $y]
+        set y [expr {$y + [llength $nets] * $track_pitch + 2.5}]
+        set x 4.0
+        set ends {}
+        foreach {name top bottom side} $caps {
+            lassign [mim $name $top $bottom $side $x $y] found right
+            set ends [concat $ends $found]
+            set x [expr {$right + 5.0}]
+        }
+        set xmax [expr {max($xmax, $x)}]
+        drop $ends $tracks down
+        lappend bundles $tracks
+    }
+
+    set count {}
+    foreach tracks $bundles {
+        dict for {net ty} $tracks { dict lappend count $net $ty }
+    }
+    set x [expr {$xmax + 0.5}]
+    dict for {net ys} $count {
+        if {[llength $ys] < 2} continue
+        set ys [lsort -real $ys]
+        vwire metal3 $x [expr {[lindex $ys 0] - 0.25}] [expr {[lindex $ys end] + 0.25}] 0.2
+        foreach ty $ys { dot via3 $x $ty 0.2 }
+        set x [expr {$x + $track_pitch}]
+    }
+    set edge [expr {$x + 0.5}]
+
+    set leaf_tracks($cell) {}
+    foreach tracks $bundles {
+        dict for {net ty} $tracks {
+            hwire metal4 $ty -1.0 $edge 0.3
+            lappend leaf_tracks($cell) $net $ty
+        }
+    }
+    set leaf_edge($cell) $edge
+    foreach net $ports {
+        foreach tracks $bundles {
+            if {[dict exists $tracks $net]} {
+                pin $net metal4 [expr {$edge - 0.2}] [dict get $tracks $net]
+                break
+            }
+        }
+    }
+    finish $cell
+}
+
+# cs1/ci1 array with a ring of dummies
+# Neighbours of one kind share topmetal1 and metal5 bridges. Topmetal2 (tops) and metal4 (bottoms)
+# straps join the islands and leave the array, tops upward and bottoms downward, onto metal4 tracks.
+proc unit_cell {} {
+    global unit
+    load unitcap -silent
+    set half [expr {$unit / 2.0 + 0.6}]
+    box values -$half -$half -$half -$half
+    magic::gencell sg13g2::cap_cmim c w $unit l $unit
+    save unitcap
+}
+
+proc caparray {} {
+    global array unit unit_pitch unit_top unit_bottom leaf_tracks leaf_edge
+    unit_cell
+    load caparray -silent
+    set rows [lreverse $array]
+    set columns [expr {[string length [lindex $rows 0]] + 2}]
+    set lines [expr {[llength $rows] + 2}]
+    set kinds {}
+    for {set j 0} {$j < $lines} {incr j} {
+        for {set i 0} {$i < $columns} {incr i} {
+            set kind D
+            if {$i > 0 && $j > 0 && $i < $columns - 1 && $j < $lines - 1} {
+                set kind [string index [lindex $rows [expr {$j - 1}]] [expr {$i - 1}]]
+            }
+            dict set kinds $i,$j $kind
+            box values [expr {$i * $unit_pitch}] [expr {$j * $unit_pitch}] [expr {$i * $unit_pitch}] [expr {$j * $unit_pitch}]
+            getcell unitcap child 0 0 parent [expr {$i * $unit_pitch}]um [expr {$j * $unit_pitch}]um
+        }
+    }
+    set p $unit_pitch
+    set margin [expr {$unit / 2.0 + 0.3}]
+    set plate [expr {$unit / 2.0 + 0.6}]
+
+    # bridges between neighbours of one kind
+    for {set j 0} {$j < $lines} {incr j} {
+        for {set i 0} {$i < $columns} {incr i} {
+            set kind [dict get $kinds $i,$j]
+            set x [expr {$i * $p}]
+            set y [expr {$j * $p}]
+            if {$i + 1 < $columns && [dict get $kinds [expr {$i + 1}],$j] eq $kind} {
+                rect metal6 [expr {$x + 5}] [expr {$y - 0.82}] [expr {$x + $p - 5}] [expr {$y + 0.82}]
+                rect metal5 [expr {$x + $plate - 0.1}] [expr {$y - 0.5}] [expr {$x + $p - $plate + 0.1}] [expr {$y + 0.5}]
+            }
+            if {$j + 1 < $lines && [dict get $kinds $i,[expr {$j + 1}]] eq $kind} {
+                rect metal6 [expr {$x - 0.82}] [expr {$y + 5}] [expr {$x + 0.82}] [expr {$y + $p - 5}]
+                rect metal5 [expr {$x - 0.5}] [expr {$y + $plate - 0.1}] [expr {$x + 0.5}] [expr {$y + $p - $plate + 0.1}]
+            }
+        }
+    }
+
+    # dummy plates both on vss
+    dot via5 [expr {$p / 2.0}] 0 0.62
+
+    # ci1 columns next to the dummies
+    set top [expr {($lines - 1) * $p}]
+    set right [expr {($columns - 1) * $p}]
+    foreach {i kind} {1 A 2 B 7 B 8 A} {
+        set x [expr {$i * $p}]
+        set ys {}
+        for {set j 1} {$j < $lines - 1} {incr j} {
+            if {[dict get $kinds $i,$j] eq $kind} { lappend ys $j }
+        }
+        vwire metal7 $x [expr {[lindex $ys 0] * $p - 1.1}] [expr {[lindex $ys end] * $p + 1.1}] 2.2
+        vwire metal4 $x [expr {[lindex $ys 0] * $p - $margin - 0.25}] [expr {[lindex $ys end] * $p - $margin + 0.25}] 0.5
+        foreach j $ys {
+            dot via6 $x [expr {$j * $p}] 1.9
+            dot via4 $x [expr {$j * $p - $margin}] 0.2
+        }
+    }
+    # cs1 p side: topmetal2 along its lower row, metal4 along its upper row
+    set inner {}
+    for {set i 1} {$i < $columns - 1} {incr i} {
+        if {[dict get $kinds $i,3] eq "a"} { lappend inner $i }
+    }
+    set first [lindex $inner 0]
+    set last [lindex $inner end]
+    hwire metal7 [expr {3 * $p}] [expr {$first * $p - 1.1}] [expr {$last * $p + 1.1}] 2.2
+    hwire metal4 [expr {4 * $p - $margin}] [expr {$first * $p - 0.25}] [expr {$last * $p + 0.25}] 0.5
+    foreach i $inner {
+        dot via6 [expr {$i * $p}] [expr {3 * $p}] 1.9
+        dot via4 [expr {$i * $p}] [expr {4 * $p - $margin}] 0.2
+    }
+
+    # exits: column, unit row of the first via, net on top, net below
+    set upward {8 1 sump 7 2 sumn 3 3 topp 4 4 topn}
+    set downward {9 0 vss 8 6 outp 7 4 outn 4 3 botn 3 4 botp}
+    set tracks {}
+    set ty [expr {$top + $plate + 3.5}]
+    foreach {i j net} $upward {
+        set x [expr {$i * $p}]
+        dot via6 $x [expr {$j * $p}] 1.9
+        vwire metal7 $x [expr {$j * $p - 1.1}] [expr {$ty + 2.3}] 2.2
+        rect metal6 [expr {$x - 1.1}] [expr {$ty - 1.4}] [expr {$x + 1.1}] [expr {$ty + 2.3}]
+        dot via6 $x [expr {$ty + 1.3}] 1.9
+        rect metal5 [expr {$x - 0.5}] [expr {$ty - 1.1}] [expr {$x + 0.5}] [expr {$ty + 0.3}]
+        dot via5 $x [expr {$ty - 0.6}] 0.62
+        dot via4 $x $ty 0.2
+        lappend tracks $net $ty
+        set ty [expr {$ty + 1.0}]
+    }
+    set ty [expr {-$plate - 1.5}]
+    foreach {i j net} $downward {
+        set x [expr {$i * $p}]
+        dot via4 $x [expr {$j * $p - $margin}] 0.2
+        vwire metal4 $x [expr {$ty - 0.25}] [expr {$j * $p - $margin + 0.25}] 0.5
+        lappend tracks $net $ty
+        set ty [expr {$ty - 1.0}]
+    }
+
+    set edge [expr {$right + $plate + 2.0}]
+    foreach {i j net} [concat $upward $downward] {net ty} $tracks {
+        hwire metal4 $ty [expr {$i * $p - 0.25}] $edge 0.3
+        pin $net metal4 [expr {$edge - 0.2}] $ty
+    }
+    set leaf_tracks(caparray) $tracks
+    set leaf_edge(caparray) $edge
+    finish caparray
+}
+
+# the ten switches stacked, their tracks carried to one edge
+proc switch_stack {} {
+    global switches leaf_tracks leaf_edge cell_box
+    load switches -silent
+    lassign $cell_box(tgate) x1 y1 x2 y2
+    set y [expr {-$y1}]
+    set tracks {}
+    foreach {name a b en enb} $switches {
+        getcell tgate child 0 0 parent 0um ${y}um
+        set map [dict create A $a B $b EN $en ENB $enb VDD vdd VSS vss]
+        foreach {net ty} $leaf_tracks(tgate) {
+            lappend tracks [dict get $map $net] [expr {$y + $ty}]
+        }
+        set y [expr {$y + $y2 - $y1 + 1.0}]
+    }
+    set leaf_tracks(switches) $tracks
+    set leaf_edge(switches) $leaf_edge(tgate)
+    finish switches
+}
+
+proc finish {cell} {
+    global cell_box
+    select top cell
+    set cell_box($cell) [box values]
+    select clear
+    save $cell
+}
+
+# int1: leaves stacked, every port track carried right to a metal5 spine line of its net
+proc int1 {} {
+    global int1_nets int1_ports leaf_tracks leaf_edge spine_pitch cell_box
+    load int1 -silent
+    set stack {
+        caparray {}
+        switches {}
+        cmfb {VDD vdd VSS vss OUTP outp OUTN outn CMC cmc CMREF cmref VCM vcm P1 p1 P1B p1b P2 p2 P2B p2b}
+        ota {VDD vdd VSS vss INP sumn INN sump OUTP outp OUTN outn CMC cmc CMREF cmref IREF iref}
+    }
+    set y 0
+    set joins {}
+    set right 0
+    foreach {cell map} $stack {
+        lassign $cell_box($cell) x1 y1 x2 y2
+        set y [expr {$y - $y1}]
+        getcell $cell child 0 0 parent 0um ${y}um
+        set edge $leaf_edge($cell)
+        set right [expr {max($right, $edge)}]
+        foreach {net ty} $leaf_tracks($cell) {
+            if {[llength $map]} {
+                if {![dict exists $map $net]} continue
+                set net [dict get $map $net]
+            }
+            lappend joins $net [expr {$y + $ty}] $edge
+        }
+        set y [expr {$y + $y2 + 4.0}]
+    }
+    set x0 [expr {$right + 2.0}]
+    set spine {}
+    set i 0
+    foreach net $int1_nets {
+        dict set spine $net [expr {$x0 + $i * $spine_pitch}]
+        incr i
+    }
+    set reach {}
+    foreach {net ty edge} $joins {
+        set sx [dict get $spine $net]
+        hwire metal4 $ty [expr {$edge - 0.3}] [expr {$sx + 0.25}] 0.3
+        dot via4 $sx $ty 0.2
+        dict lappend reach $net $ty
+    }
+    dict for {net ys} $reach {
+        set ys [lsort -real $ys]
+        vwire metal5 [dict get $spine $net] [expr {[lindex $ys 0] - 0.3}] [expr {[lindex $ys end] + 0.3}] 0.4
+    }
+    foreach net $int1_ports {
+        set ys [lsort -real [dict get $reach $net]]
+        pin $net metal5 [dict get $spine $net] [lindex $ys end]
+    }
+    finish int1
+}
+
+# build
+random seed 1
+drc off
+if {[catch {
+    leaf ota $ota_devices $ota_caps $ota_rows $ota_ports
+    leaf cmfb $cmfb_devices $cmfb_caps $cmfb_rows $cmfb_ports
+    leaf tgate $tgate_devices {} $tgate_rows $tgate_ports
+    caparray
+    switch_stack
+    int1
+    foreach cell {int1 ota cmfb tgate} {
+        load $cell
+        gds write $cell.gds
+    }
+} problem]} {
+    puts "int1.tcl: $problem"
+}
+quit -noprompt

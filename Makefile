@@ -24,7 +24,7 @@ layout: build/layout/int1.gds
 
 # magic saves every cell in the folder it runs in, so it starts from an empty one
 build/layout/int1.gds: layout/int1.tcl
-	rm -rf build/layout
+	rm -f build/layout/*.mag build/layout/*.gds
 	mkdir -p build/layout
 	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/int1.tcl > magic.log 2>&1 < /dev/null
 	@if grep -q '^int1.tcl:' build/layout/magic.log || [ ! -s $@ ]; then grep '^int1.tcl:' build/layout/magic.log; rm -f $@; exit 1; fi
@@ -34,7 +34,12 @@ picture: build/int1.png
 build/int1.png: build/layout/int1.gds layout/png.py
 	klayout -zz -r layout/png.py -rd gds=$< -rd png=$@
 
-signoff-int1: cells layout
+# the integrator's schematic for lvs, without the estimated wire loads that the modulator benches keep
+build/layout/int1.spice: spice/int1.sp
+	@mkdir -p build/layout
+	grep -v ' cparasitic ' $< > $@
+
+signoff-int1: cells layout build/layout/int1.spice
 	signoff run signoff/int1.toml
 
 unit:

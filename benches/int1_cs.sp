@@ -1,4 +1,4 @@
-int1 sampling capacitance: cs1 seen from each input with the switches held in phase 1
+int1 input capacitance: cs1 with its bottom-plate parasitics, seen from each input in phase 1
 * the amplifier is left unbiased (iref on vdd), since only the capacitor network is measured
 
 xdut vdd 0 inp inn outp outn vcm refp refn vdd p1 p1b p1e p1eb p2 p2b p2e p2eb selp selpb seln selnb int1
@@ -32,8 +32,8 @@ ac lin 1 1meg 1meg
 let cp = -imag(i(vinp)) / (2 * pi * 1e6) * 1e15
 let cn = -imag(i(vinn)) / (2 * pi * 1e6) * 1e15
 let match = 200 * abs(cp - cn) / (cp + cn)
-echo cs1p_ff = $&cp
-echo cs1n_ff = $&cn
-echo cs1_match_pct = $&match
+echo cin_p_ff = $&cp
+echo cin_n_ff = $&cn
+echo cin_match_pct = $&match
 .endc
 .end

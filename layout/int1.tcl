@@ -188,9 +188,10 @@ proc mos {name spec x y} {
     if {$fingers == 1 && $finger < 0.85} {
         set left [expr {$cx - $pitch / 2.0}]
         set right [expr {$cx + $pitch / 2.0}]
-        set top [expr {$cy + $half - 0.03}]
-        rect metal2 [expr {$left - 0.3}] [expr {-$top + 2 * $cy}] [expr {$left + 0.1}] $top
-        rect metal2 [expr {$right - 0.1}] [expr {-$top + 2 * $cy}] [expr {$right + 0.3}] $top
+        set low [expr {$cy - $half + 0.03}]
+        set high [expr {$cy + $half - 0.03}]
+        rect metal2 [expr {$left - 0.3}] $low [expr {$left + 0.1}] $high
+        rect metal2 [expr {$right - 0.1}] $low [expr {$right + 0.3}] $high
     }
     set pad [expr {$pitch - 0.6}]
     for {set k 0} {$k < $fingers} {incr k} {
@@ -214,7 +215,7 @@ proc mos {name spec x y} {
     return $ends
 }
 
-# mim capacitor: bottom plate through a metal5 tab corner, top plate through a topmetal1 tab to the left
+# mim capacitor, bottom plate tapped at a metal5 corner and top plate by a topmetal1 tab on the left
 proc mim {name top bottom side x y} {
     set plate [expr {$side / 2.0 + 0.6}]
     box values $x $y $x $y
@@ -243,7 +244,7 @@ proc mim {name top bottom side x y} {
     return [list $ends [expr {$cx + $plate}]]
 }
 
-# one bundle of metal4 tracks; returns net -> y
+# metal4 tracks of one bundle, by net
 proc bundle {nets y} {
     global track_pitch
     set found {}
@@ -252,15 +253,6 @@ proc bundle {nets y} {
             dict set found $net $y
             set y [expr {$y + $track_pitch}]
         }
-    }
-    return $found
-}
-
-proc nets_of {ends direction} {
-    set found {}
-    foreach end $ends {
-        lassign $end net x y way
-        if {$way eq $direction && $net ni $found} { lappend found $net }
     }
     return $found
 }

@@ -45,6 +45,10 @@ Build everything from source, run the Tcl tests and the whole sign-off:
 
     make test
 
+The first integrator is drawn by one Magic script with the kit's device generators. The following builds its layout under build/layout (int1 and the leaves ota, cmfb and tgate, each as GDS) and signs it off on its own, with the kit's DRC deck, netgen LVS and its input-capacitance rows; `make picture` writes build/int1.png:
+
+    make signoff-int1
+
 `make ic` prints the fitted specific currents and slope factors and the inversion coefficient of every OTA device in each mode, and `make timing` times a 32-clock run of the modulator in each mode (*Timing record*). Both rest on modulator transients and can stop the same way.
 
 ## Layout of the repository
@@ -53,6 +57,7 @@ Build everything from source, run the Tcl tests and the whole sign-off:
 |---|---|
 | cells/ | xschem leaf cells: bias, ota, cmfb, tgate, comparator, clkgen, dacsel, outbuf |
 | spice/ | hand-written SPICE above the leaves: int1, int2, dsm |
+| layout/ | the Magic script that draws int1, and the picture script |
 | benches/ | ngspice decks of the benches and their shared fixtures |
 | scripts/ | Tcl measurement code (sinc2, error, power, IC fit and report) |
 | tests/ | tcltest suites, their inputs in tests/cases/ and planted faults in tests/faults/ |

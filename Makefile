@@ -45,8 +45,12 @@ signoff-int1: cells layout build/layout/int1.spice
 unit:
 	tclsh tests/run.tcl
 
-signoff: cells
-	signoff run $(CONFIG)
+# both configurations run whole, and either one failing fails the target
+signoff: cells layout build/layout/int1.spice
+	status=0; \
+	signoff run signoff/int1.toml || status=1; \
+	signoff run $(CONFIG) || status=1; \
+	exit $$status
 
 test: cells unit signoff
 

@@ -206,8 +206,8 @@ foreach mode 1 0
   set ripple1 = "$&ripple1"
   alter @vhc1[dc] = $&offset
   op
-  let error_out1 = abs((v(x1p) + v(x1n)) / 2 - $target_out1)
-  let error_sum1 = abs((v(s1p) + v(s1n)) / 2 - $target_sum1)
+  let error_out1 = vecmax(abs((v(x1p) + v(x1n)) / 2 - $target_out1))
+  let error_sum1 = vecmax(abs((v(s1p) + v(s1n)) / 2 - $target_sum1))
   let cm_error = max(error_out1, error_sum1)
   let op_diff1 = v(x1p) - v(x1n)
   set tk = "$&v(kelvin)"
@@ -216,65 +216,69 @@ foreach mode 1 0
     set mode_ok = 0
   end
 
-  * closed-loop gain from the test source, gain-bandwidth product and cs1
-  alter @vtest[acmag] = 1
-  alter @vunit[acmag] = 1
-  ac dec 20 1 1g
-  let closed = abs(v(x1p) - v(x1n))
-  let amp = abs((v(o1p) - v(o1n)) / (v(known) - v(s1p)))
-  let unit_current = abs(i(vunit))
-  meas ac closed_1k find closed at=1e3
-  meas ac closed_1 find closed at=1
-  meas ac amp_single find amp at=$fsingle
-  meas ac unit_1k find unit_current at=1e3
-  let beta = 1 / closed_1k
-  let gbw = amp_single * $fsingle
-  let cs1 = unit_1k / (2 * pi * 1e3)
-  set beta = "$&beta"
-  set closed_1 = "$&closed_1"
-  set gbw = "$&gbw"
-  set cs1 = "$&cs1"
-  alter @vtest[acmag] = 0
-  alter @vunit[acmag] = 0
+  * noise only at a held state that passed
+  if $mode_ok = 1
+    * closed-loop gain from the test source, gain-bandwidth product and cs1
+    alter @vtest[acmag] = 1
+    alter @vunit[acmag] = 1
+    ac dec 20 1 1g
+    let closed = abs(v(x1p) - v(x1n))
+    let amp = abs((v(o1p) - v(o1n)) / (v(known) - v(s1p)))
+    let unit_current = abs(i(vunit))
+    meas ac closed_1k find closed at=1e3
+    meas ac closed_1 find closed at=1
+    meas ac amp_single find amp at=$fsingle
+    meas ac unit_1k find unit_current at=1e3
+    let beta = 1 / closed_1k
+    let gbw = amp_single * $fsingle
+    let cs1 = unit_1k / (2 * pi * 1e3)
+    set beta = "$&beta"
+    set closed_1 = "$&closed_1"
+    set gbw = "$&gbw"
+    set cs1 = "$&cs1"
+    alter @vtest[acmag] = 0
+    alter @vunit[acmag] = 0
 
-  * ota noise referred to its input through the closed-loop gain from the test source
-  * below about 30 hz that gain rises above 1 / beta, since the off switches' conductance at the
-  * summing nodes takes over from the capacitors, so the output noise is not scaled by one beta
-  noise v(x1p, x1n) vtest dec 20 1 $band
-  set ota_in = "$&inoise_total"
-  let output_beta = onoise_total * $beta
-  set output_beta = "$&output_beta"
+    * ota noise referred to its input through the closed-loop gain from the test source
+    * below about 30 hz that gain rises above 1 / beta, since the off switches' conductance at the
+    * summing nodes takes over from the capacitors, so the output noise is not scaled by one beta
+    noise v(x1p, x1n) vtest dec 20 1 $band
+    set ota_in = "$&inoise_total"
+    let output_beta = onoise_total * $beta
+    set output_beta = "$&output_beta"
 
-  * white input density
-  noise v(x1p, x1n) vtest lin 1 $fwhite $fwhite
-  let density = inoise_spectrum
-  set white = "$&density"
+    * white input density
+    noise v(x1p, x1n) vtest lin 1 $fwhite $fwhite
+    let density = inoise_spectrum
+    set white = "$&density"
 
-  * referral check: a known 1 mohm in series with the ota input must add 4kTR
-  noise v(x1p, x1n) vtest lin 1 1e3 1e3
-  let density = inoise_spectrum
-  set base = "$&density"
-  alter rknown = 1e6
-  noise v(x1p, x1n) vtest lin 1 1e3 1e3
-  let density = inoise_spectrum
-  set with = "$&density"
-  alter rknown = 1
-  let referral = ($with^2 - $base^2) / (4 * boltzmann * $tk * 1e6)
-  echo "$name: a known 1 mohm at the ota input is referred to $&referral of its 4kTR"
-  if abs(referral - 1) > 0.05
-    set mode_ok = 0
+    * referral check: a known 1 mohm in series with the ota input must add 4kTR
+    noise v(x1p, x1n) vtest lin 1 1e3 1e3
+    let density = inoise_spectrum
+    set base = "$&density"
+    alter rknown = 1e6
+    noise v(x1p, x1n) vtest lin 1 1e3 1e3
+    let density = inoise_spectrum
+    set with = "$&density"
+    alter rknown = 1
+    let referral = ($with^2 - $base^2) / (4 * boltzmann * $tk * 1e6)
+    echo "$name: a known 1 mohm at the ota input is referred to $&referral of its 4kTR"
+    if abs(referral - 1) > 0.05
+      set mode_ok = 0
+    end
+
+    * root sum of the three terms
+    let ota_term = $ota_in^2
+    let ktc_term = 4 * boltzmann * $tk / ($cs1 * $osr)
+    let sampled_term = $white^2 * (pi / 2) * $beta * $gbw / $osr
+    let total_uv = 1e6 * sqrt(ota_term + ktc_term + sampled_term)
+    let ota_uv = 1e6 * $ota_in
+    let ktc_uv = 1e6 * sqrt(ktc_term)
+    let sampled_uv = 1e6 * sqrt(sampled_term)
+    let output_beta_uv = 1e6 * $output_beta
+    echo "$name: ota $&ota_uv uV, kT/C $&ktc_uv uV, sampled thermal $&sampled_uv uV; beta $beta (closed-loop gain $closed_1 at 1 Hz), gbw $gbw Hz, white density $white V/rtHz, cs1 $cs1 F at $tk K; output noise times beta $&output_beta_uv uV"
   end
 
-  * root sum of the three terms
-  let ota_term = $ota_in^2
-  let ktc_term = 4 * boltzmann * $tk / ($cs1 * $osr)
-  let sampled_term = $white^2 * (pi / 2) * $beta * $gbw / $osr
-  let total_uv = 1e6 * sqrt(ota_term + ktc_term + sampled_term)
-  let ota_uv = 1e6 * $ota_in
-  let ktc_uv = 1e6 * sqrt(ktc_term)
-  let sampled_uv = 1e6 * sqrt(sampled_term)
-  let output_beta_uv = 1e6 * $output_beta
-  echo "$name: ota $&ota_uv uV, kT/C $&ktc_uv uV, sampled thermal $&sampled_uv uV; beta $beta (closed-loop gain $closed_1 at 1 Hz), gbw $gbw Hz, white density $white V/rtHz, cs1 $cs1 F at $tk K; output noise times beta $&output_beta_uv uV"
   if $mode_ok = 1
     echo "{$name}_uvrms = $&total_uv"
     echo "ota_{$name}_uvrms = $&ota_uv"

@@ -244,10 +244,10 @@ foreach mode 1 0
     set ripple2 = "$&ripple2"
     alter @vhc2[dc] = $&offset
     op
-    let error_out1 = abs((v(x1p) + v(x1n)) / 2 - $target_out1)
-    let error_out2 = abs((v(x2p) + v(x2n)) / 2 - $target_out2)
-    let error_sum1 = abs((v(s1p) + v(s1n)) / 2 - $target_sum1)
-    let error_sum2 = abs((v(s2p) + v(s2n)) / 2 - $target_sum2)
+    let error_out1 = vecmax(abs((v(x1p) + v(x1n)) / 2 - $target_out1))
+    let error_out2 = vecmax(abs((v(x2p) + v(x2n)) / 2 - $target_out2))
+    let error_sum1 = vecmax(abs((v(s1p) + v(s1n)) / 2 - $target_sum1))
+    let error_sum2 = vecmax(abs((v(s2p) + v(s2n)) / 2 - $target_sum2))
     let cm_error = max(max(error_out1, error_out2), max(error_sum1, error_sum2))
     let op_diff1 = v(x1p) - v(x1n)
     echo "$name phase $phase held: ota1 output differential $&op_diff1 V, cm errors $&error_out1 $&error_out2 $&error_sum1 $&error_sum2 V, cmc off its settled value by $ripple1 $ripple2 V"
@@ -255,73 +255,77 @@ foreach mode 1 0
       set mode_ok = 0
     end
 
-    * differential loop, voltage then current injection
-    alter @vprp[acmag] = 1
-    alter @vprn[acmag] = 1
-    alter @vprn[acphase] = 180
-    ac dec 20 1 1g
-    set vplot = $curplot
-    let tv = -(v(o1p) - v(o1n)) / (v(x1p) - v(x1n))
-    let amp = abs((v(o1p) - v(o1n)) / (v(s1n) - v(s1p)))
-    let gain_db = 20 * log10(amp[0])
-    * gbw from the gain in the single-pole region: near unity gain the ratio at the ports
-    * also carries the probe's injection through the output impedance
-    meas ac amp_single find amp at=$fsingle
-    let gbw = amp_single * $fsingle
-    set gain = "$&gain_db"
-    set gbw = "$&gbw"
-    alter @vprp[acmag] = 0
-    alter @vprn[acmag] = 0
-    alter @iprp[acmag] = 1
-    alter @iprn[acmag] = 1
-    alter @iprn[acphase] = 180
-    ac dec 20 1 1g
-    let inet = (i(vprn) - i(vprp)) / 2
-    let ti = (1 - inet) / inet
-    let loop = ({$vplot}.tv * ti - 1) / ({$vplot}.tv + ti + 2)
-    let loop_mag = abs(loop)
-    let loop_phase = 180 / pi * cph(loop)
-    meas ac f_loop when loop_mag=1 fall=1
-    meas ac phase_loop find loop_phase at=f_loop
-    let pm = 180 + phase_loop
-    set pm = "$&pm"
-    set f_loop = "$&f_loop"
+    * loop measurements only at a held state that passed
+    if $mode_ok = 1
 
-    * common-mode loop, voltage then current injection
-    alter @iprp[acmag] = 0
-    alter @iprn[acmag] = 0
-    alter @iprn[acphase] = 0
-    alter @vprp[acmag] = 1
-    alter @vprn[acmag] = 1
-    alter @vprn[acphase] = 0
-    ac dec 20 1 1g
-    set vplot = $curplot
-    let tv = -(v(o1p) + v(o1n)) / (v(x1p) + v(x1n))
-    alter @vprp[acmag] = 0
-    alter @vprn[acmag] = 0
-    alter @iprp[acmag] = 1
-    alter @iprn[acmag] = 1
-    ac dec 20 1 1g
-    let inet = -(i(vprp) + i(vprn)) / 2
-    let ti = (1 - inet) / inet
-    let loop = ({$vplot}.tv * ti - 1) / ({$vplot}.tv + ti + 2)
-    let loop_mag = abs(loop)
-    let loop_phase = 180 / pi * cph(loop)
-    meas ac f_cm when loop_mag=1 fall=1
-    meas ac phase_cm find loop_phase at=f_cm
-    let cmpm = 180 + phase_cm
-    set cmpm = "$&cmpm"
-    set f_cm = "$&f_cm"
+      * differential loop, voltage then current injection
+      alter @vprp[acmag] = 1
+      alter @vprn[acmag] = 1
+      alter @vprn[acphase] = 180
+      ac dec 20 1 1g
+      set vplot = $curplot
+      let tv = -(v(o1p) - v(o1n)) / (v(x1p) - v(x1n))
+      let amp = abs((v(o1p) - v(o1n)) / (v(s1n) - v(s1p)))
+      let gain_db = 20 * log10(amp[0])
+      * gbw from the gain in the single-pole region: near unity gain the ratio at the ports
+      * also carries the probe's injection through the output impedance
+      meas ac amp_single find amp at=$fsingle
+      let gbw = amp_single * $fsingle
+      set gain = "$&gain_db"
+      set gbw = "$&gbw"
+      alter @vprp[acmag] = 0
+      alter @vprn[acmag] = 0
+      alter @iprp[acmag] = 1
+      alter @iprn[acmag] = 1
+      alter @iprn[acphase] = 180
+      ac dec 20 1 1g
+      let inet = (i(vprn) - i(vprp)) / 2
+      let ti = (1 - inet) / inet
+      let loop = ({$vplot}.tv * ti - 1) / ({$vplot}.tv + ti + 2)
+      let loop_mag = abs(loop)
+      let loop_phase = 180 / pi * cph(loop)
+      meas ac f_loop when loop_mag=1 fall=1
+      meas ac phase_loop find loop_phase at=f_loop
+      let pm = 180 + phase_loop
+      set pm = "$&pm"
+      set f_loop = "$&f_loop"
 
-    echo "$name phase $phase: gain $gain dB, gbw $gbw Hz, loop crossing $f_loop Hz with $pm deg margin, cm loop crossing $f_cm Hz with $cmpm deg margin"
-    if $gain < $gain_worst
-      set gain_worst = $gain
-    end
-    if $pm < $pm_worst
-      set pm_worst = $pm
-    end
-    if $cmpm < $cmpm_worst
-      set cmpm_worst = $cmpm
+      * common-mode loop, voltage then current injection
+      alter @iprp[acmag] = 0
+      alter @iprn[acmag] = 0
+      alter @iprn[acphase] = 0
+      alter @vprp[acmag] = 1
+      alter @vprn[acmag] = 1
+      alter @vprn[acphase] = 0
+      ac dec 20 1 1g
+      set vplot = $curplot
+      let tv = -(v(o1p) + v(o1n)) / (v(x1p) + v(x1n))
+      alter @vprp[acmag] = 0
+      alter @vprn[acmag] = 0
+      alter @iprp[acmag] = 1
+      alter @iprn[acmag] = 1
+      ac dec 20 1 1g
+      let inet = -(i(vprp) + i(vprn)) / 2
+      let ti = (1 - inet) / inet
+      let loop = ({$vplot}.tv * ti - 1) / ({$vplot}.tv + ti + 2)
+      let loop_mag = abs(loop)
+      let loop_phase = 180 / pi * cph(loop)
+      meas ac f_cm when loop_mag=1 fall=1
+      meas ac phase_cm find loop_phase at=f_cm
+      let cmpm = 180 + phase_cm
+      set cmpm = "$&cmpm"
+      set f_cm = "$&f_cm"
+
+      echo "$name phase $phase: gain $gain dB, gbw $gbw Hz, loop crossing $f_loop Hz with $pm deg margin, cm loop crossing $f_cm Hz with $cmpm deg margin"
+      if $gain < $gain_worst
+        set gain_worst = $gain
+      end
+      if $pm < $pm_worst
+        set pm_worst = $pm
+      end
+      if $cmpm < $cmpm_worst
+        set cmpm_worst = $cmpm
+      end
     end
   end
 

@@ -59,7 +59,7 @@ demo: cells
 
 ic: cells
 	signoff sim $(CONFIG) ic --corner tt
-	signoff sim $(CONFIG) ic_op --corner tt
+	signoff sim $(CONFIG) ic_op --corner tt --schematic -j 1
 	tclsh scripts/icfit.tcl build/signoff/dondualbias.sim.ic/spec/ic/tt/ic_sweep.dat > build/ic_fit.txt
 	tclsh scripts/icreport.tcl build/ic_fit.txt build/signoff/dondualbias.sim.ic_op/spec/ic_op/tt/ic_op.dat build/cells/ota.spice
 

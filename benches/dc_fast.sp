@@ -1,11 +1,13 @@
 dc_fast: modulator at 2.048 MHz, +0.25 FS then -0.5 FS
 .param period=488.28125n
-.param tramp=5u lead=32 hold=256
+* the loop settles within a few clocks of an input step, so judged windows begin 16 clocks after it
+* and 208 clocks per input still judge all 64 decimation phases
+.param tramp=5u lead=32 hold=208 wait=16
 .param tchange={tramp + (lead + hold) * period + 0.75 * period}
 .param tstop={tramp + (lead + 2 * hold + 3) * period}
 .param upos=0.25 uneg=-0.5
 .csparam p_vdd={vdd} p_vddd={vddd} p_tstop={tstop} p_tpos={tramp + lead * period} p_tneg={tchange}
-.csparam p_upos={upos} p_uneg={uneg} p_period={period} p_tramp={tramp}
+.csparam p_upos={upos} p_uneg={uneg} p_period={period} p_tramp={tramp} p_wait={wait}
 
 .include $ROOT/benches/dsm_fixture.sp
 
@@ -31,6 +33,7 @@ echo t_pos = $&p_tpos >> params.txt
 echo t_neg = $&p_tneg >> params.txt
 echo u_pos = $&p_upos >> params.txt
 echo u_neg = $&p_uneg >> params.txt
+echo wait = $&p_wait >> params.txt
 echo power_from = $&p_tpos >> params.txt
 echo power_to = $&p_tstop >> params.txt
 .endc

@@ -13,7 +13,7 @@ proc main {arguments} {
     }
     set folder [measure::run_folder $arguments]
 
-    set required {vdd vddd tstop t_pos t_neg u_pos u_neg power_from power_to}
+    set required {vdd vddd tstop t_pos t_neg u_pos u_neg wait power_from power_to}
     if {$fastbias} {
         lappend required fastbias_from fastbias_to
     }
@@ -33,10 +33,14 @@ proc main {arguments} {
     set times [dict get $sampled times]
     set outputs [measure::sinc2 [dict get $sampled bits]]
 
-    # windows start 64 clocks after each input change
+    # windows start wait clocks after each input change
+    if {![string is double -strict $wait] || $wait < 0 || $wait != round($wait)} {
+        error "wait = $wait is not a whole number of clocks"
+    }
+    set wait [expr {int(round($wait))}]
     set segments [list \
-        [list [expr {[measure::bit_index $times $t_pos] + 64}] [expr {[measure::bit_index $times $t_neg] - 1}] $u_pos] \
-        [list [expr {[measure::bit_index $times $t_neg] + 64}] [expr {[llength $times] - 1}] $u_neg]]
+        [list [expr {[measure::bit_index $times $t_pos] + $wait}] [expr {[measure::bit_index $times $t_neg] - 1}] $u_pos] \
+        [list [expr {[measure::bit_index $times $t_neg] + $wait}] [expr {[llength $times] - 1}] $u_neg]]
     set results [measure::judge $outputs $segments]
     lassign $results positive negative
 

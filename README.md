@@ -26,8 +26,9 @@ The block figures below come from the cells' own benches, run outside the sign-o
 | OTA1 | phase margin, worse phase, fast / slow | 79 / 61 degrees | same |
 | OTA1 | common-mode loop phase margin, fast / slow | 67 / 59 degrees | same |
 | OTA1 | quiescent current, fast / slow | 38.0 / 2.65 uA | same, averaged over the running transient |
-| clkgen | non-overlap, tt / ss_cold / ff_hot | 6.84 / 7.12 / 7.47 ns | clkgen with 100 fF on each output, both clock rates |
-| clkgen | VDD current, 2.048 MHz / 250 kHz | 8.38 / 1.02 uA | same |
+| clkgen | non-overlap, tt / ss_cold / ff_hot | 6.73 / 7.62 / 6.43 ns (smallest of both edges and rates) | clkgen bench, each output loaded by its fanout |
+| clkgen | largest excursion of any net beyond the rails | 45 to 63 mV over the corners | same |
+| clkgen | VDD current at tt, 2.048 MHz / 250 kHz | 8.68 / 1.06 uA | same |
 | comparator | decision time for 1 mV | 0.45 to 1.0 ns over the corners | comparator through 1 kohm with 1 pF, tt, ss_cold, ff_hot |
 | comparator | input offset, 20 mismatch samples | 8.1 mV sigma | same, mismatch models |
 

@@ -128,7 +128,7 @@ set one_quarter {1 0 0 0}
 
 # dc run of 256 clocks at +0.25 FS and 256 at -0.5 FS, the first 64 bits
 # after the change made to differ from both patterns at the boundaries
-proc dc_run {folder u_pos u_neg {clocks 256}} {
+proc dc_run {folder u_pos u_neg {clocks 256} {wait 64}} {
     file mkdir $folder
     set bits [concat [repeat $::five_eighths $clocks] [repeat $::one_quarter $clocks]]
     lset bits $clocks 0
@@ -141,7 +141,7 @@ proc dc_run {folder u_pos u_neg {clocks 256}} {
     set held [concat [lrepeat 16 -200e-6] [lrepeat 16 -80e-6]]
     write_wave [file join $folder fastbias.txt] [lrepeat 32 0] [lrepeat 32 $::fast_period] $held
     set values [list vdd 3.3 vddd 1.2 tstop $tstop t_pos 0 t_neg [expr {$clocks * $::fast_period}] \
-        u_pos $u_pos u_neg $u_neg power_from [expr {64 * $::fast_period}] power_to $tstop \
+        u_pos $u_pos u_neg $u_neg wait $wait power_from [expr {64 * $::fast_period}] power_to $tstop \
         fastbias_from [expr {16 * $::fast_period}] fastbias_to [expr {32 * $::fast_period}]]
     write_params [file join $folder params.txt] $values
     return $folder
@@ -496,6 +496,25 @@ test dcpost-1.8 {a record shorter than tstop fails} -setup {
 } -body {
     run_post dcpost.tcl $folder
 } -match glob -result {1 {dcpost: *ends at * before tstop*}}
+
+test dcpost-1.10 {a short wait judges the windows over the step and its error} -body {
+    set short [run_post dcpost.tcl [dc_run [file join $runs dc10] 0.25 -0.5 256 16]]
+    set long [run_post dcpost.tcl [dc_run [file join $runs dc11] 0.25 -0.5 256 64]]
+    list [lindex [split [lindex $short 1] \n] 2] [lindex [split [lindex $long 1] \n] 2]
+} -match glob -result {{err_neg_pct = *} {err_neg_pct = 0.0000}}
+
+test dcpost-1.11 {the short wait sees the step} -body {
+    set short [run_post dcpost.tcl [dc_run [file join $runs dc12] 0.25 -0.5 256 16]]
+    regexp {err_neg_pct = ([0-9.]+)} [lindex $short 1] -> value
+    expr {$value > 1.0}
+} -result 1
+
+test dcpost-1.12 {a wait that is no whole clock count fails} -setup {
+    set folder [dc_run [file join $runs dc13] 0.25 -0.5]
+    edit_params $folder wait 16.5
+} -body {
+    run_post dcpost.tcl $folder
+} -result {1 {dcpost: wait = 16.5 is not a whole number of clocks}}
 
 test dcpost-1.9 {no run folder fails} -setup {
     set saved [array get env SIGNOFF_DIR]

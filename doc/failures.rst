@@ -16,7 +16,7 @@ Poly resistors stall the transient
 With rppd resistors in the clock generator (the non-overlap delay) and in the OTA (the Miller nulling resistor), ngspice stopped with "timestep too small, trouble with node vcm" a few clocks into every modulator run, at both clock rates.
 The same netlist with those resistors replaced by ideal ones ran through, so the kit's rppd model (r3_cmc) is the trigger.
 The OTA's nulling resistor is now a complementary MOS pair in triode (15 to 30 kohm over swing and corners).
-The clock generator's non-overlap delay is now the slow charge of each NOR output through its long series PMOS pair into the gate of a late-switching receiver inverter, with no capacitor or resistor. Its non-overlap spans 5.7 to 9.2 ns between the crossings (ff at 0 C and 3.6 V, ss at 85 C and 3.0 V).
+The clock generator's non-overlap delay then became the slow charge of each NOR output through a long series PMOS pair, which later failed in its own way (see *Clock generator beyond the rails*).
 
 Milliohm resistors in the benches
 ---------------------------------
@@ -78,3 +78,48 @@ Fast-bias power window
 
 dc_slow printed nothing after a finished run, because its control block read the fast-bias window times after the second transient had made a new plot current.
 The window times are now written to params.txt before the second transient starts.
+
+Clock generator beyond the rails
+--------------------------------
+
+The NOR stacks of long-channel PMOS (l = 3.2 um) and the long-channel delay inverters of the first clock generator drove their middle and output nodes from -4.8 V to +4.0 V at tt, because each slow, weak stage was kicked through its gate-drain capacitance by the fast edges around it.
+At ff_hot the dc_fast run stopped at 34.4 us on such an edge, and the chain's events made up most of the time points of every clock.
+The clock generator is now a NAND latch of minimum-length gates whose non-overlap is timed by two stages of weak series NMOS into MOS gate loads.
+Every stack node is held by a small PMOS whenever its clock input is low, so no middle node floats.
+On its own bench no net goes more than 67 mV past the rails at any corner (4.8 V for the old design on the same bench), and the shortened dc_fast run at ff_hot reaches its end.
+Minimum-width NMOS were no help as timing devices, because the kit's 0.15 um sg13_hv_nmos conducts more than the 0.3 um one, so the timed NMOS are 0.3 um wide and in series.
+Delay loads of cap_cmim moved against the MOS corners and spread the non-overlap from 4.4 to 6.8 ns, so the loads are MOS gates, which follow the MOS corners (6.4 to 7.7 ns).
+A load of one type on both set nodes held them near VDD/2 in the supply ramp, so each set node is loaded towards the rail it rests on, which also gives the latch its power-up state (phase 2 on).
+
+Decision latch flipped by one solver step
+-----------------------------------------
+
+In the slow-scan pass of the loop bench at tt, ngspice took a single 0.9 ns step over the clock edge at 62 us, where it takes 0.2 ns at every other edge.
+Within that step the SR latch output D fell with no comparator strobe, while the DAC switches were still closed, and both integrators jumped.
+The fit then gave a2 = 0.219 and b2 = 0.085, with 88 mV of x2 movement in one phase 1.
+The same circuit in a slow-scan deck with a longer save list took 0.13 ns at that edge and fitted 0.19999, 0.20013 and 0.08001 with 0.057 mV of hold.
+This run was made with the first clock generator and a 100 ns step limit. The slow-scan goals of the loop bench stay on the pending list until a run with the present design shows them met.
+
+Holding the AC and noise networks
+---------------------------------
+
+A CMC hold that followed CMREF found a false operating point with both outputs near 0 V, CMC at -4 V and CMREF at -2.4 V, because the CMFB's off NMOS switches conducted once CMC went below ground.
+The hold now follows the output common mode alone, limited to 0.25 V either side of its centre by a smooth tanh, since at ff_hot in slow-scan mode CMREF is only 0.43 V.
+A 1e12 H inductor stalled the settling transient at its first time point, so the holds are opened (1e15 ohm) during the settling transient, which starts from the held state through ``.ic`` on the summing nodes, the outputs and CMC.
+The settled CMC is not a DC equilibrium, because the CMFB switches' charge leaves it 1 to 5 mV off in each phase, which the OTA's common-mode gain of about 2e4 turns into volts at DC.
+After the first operating point the CMC hold is therefore moved once so that the output common mode lands on its settled value.
+The noise deck refers the OTA noise through a test source in series with the OTA input. Referring the output noise by a constant beta read 63 to 118 uV, because the held network's off switches (about 4 Gohm at the summing node) raise its closed-loop gain below 30 Hz, which the clocked loop never shows.
+
+Drawn OTA wiring
+----------------
+
+With the first layout of the OTA, the extracted ota1 bench at tt gave phase margins of 45.8 and 44.6 degrees (77.2 and 61.4 on the schematic) and common-mode margins of 36.3 and 29.8 degrees (68.8 and 59.3).
+Long metal4 tracks of different nets ran side by side, which coupled the high-impedance nodes of the two halves (gn to gp 61 fF, xn to xp 39 fF, gn to xp 37 fF).
+
+First layout of the integrator
+------------------------------
+
+The generator places a device by the lower-left corner of its boundary, while its drawing reaches about 0.77 um beyond it, so PMOS wells 1 um apart broke NW.b. Each device is now moved after placing so that its drawn extent starts where intended, and PMOS of one well abut.
+The guard ring's metal1 is 0.16 um wide, narrower than a via1, so every bulk via sits on a 0.36 um metal1 pad (V1.c).
+The generator's stripes and gate pads are below the metal2 minimum area for 0.45 um gates and widths under 0.85 um, so the script adds metal2 there (M2.d).
+Magic reloads stale .mag files from its folder, so the make target deletes them before each run.

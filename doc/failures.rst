@@ -98,7 +98,7 @@ In the slow-scan pass of the loop bench at tt, ngspice took a single 0.9 ns step
 Within that step the SR latch output D fell with no comparator strobe, while the DAC switches were still closed, and both integrators jumped.
 The fit then gave a2 = 0.219 and b2 = 0.085, with 88 mV of x2 movement in one phase 1.
 The same circuit in a slow-scan deck with a longer save list took 0.13 ns at that edge and fitted 0.19999, 0.20013 and 0.08001 with 0.057 mV of hold.
-This run was made with the first clock generator and a 100 ns step limit. The slow-scan goals of the loop bench stay on the pending list until a run with the present design shows them met.
+That run was made with the first clock generator and a 100 ns step limit. With the present clock generator, the 25 ns slow-scan step limit and the drawn OTA, the loop bench at tt fitted a1 = 0.19962, a2 = 0.19987 and b2 = 0.08011 in slow-scan mode with 1.76 mV of hold, and no flip was seen.
 
 Holding the AC and noise networks
 ---------------------------------

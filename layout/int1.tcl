@@ -2,14 +2,17 @@
 # run from build/layout: magic -dnull -noconsole -rcfile <kit magicrc> ../../layout/int1.tcl
 
 # device sizes from cells/ota.sch, cells/cmfb.sch and cells/tgate.sch
+# m5 and m6 are each drawn as two devices of six fingers, which extract as the same twelve
 # name kind drain gate source bulk w l fingers, with w the total width
 set ota_devices {
     m1  p IREF  IREF  VDD   VDD  2    2   1
     m2  p tail  IREF  VDD   VDD  16   2   8
     m3  p xp    INP   tail  tail 32   1.5 4
     m4  p xn    INN   tail  tail 32   1.5 4
-    m5  n xp    CMREF VSS   VSS  15.6 6.5 12
-    m6  n xn    CMREF VSS   VSS  15.6 6.5 12
+    m5a n xp    CMREF VSS   VSS  7.8  6.5 6
+    m5b n xp    CMREF VSS   VSS  7.8  6.5 6
+    m6a n xn    CMREF VSS   VSS  7.8  6.5 6
+    m6b n xn    CMREF VSS   VSS  7.8  6.5 6
     m7  p gp    pd    VDD   VDD  4    2   2
     m8  p gn    pd    VDD   VDD  4    2   2
     m9  n gp    vbn2  xp    VSS  2    2   1
@@ -42,12 +45,28 @@ set ota_caps {
     c3 gp zp 13.3
     c4 gn zn 13.3
 }
+# rows bottom first, the p half left of the bar and the n half mirrored right of it
 set ota_rows {
-    {m5 m6}
-    {m15 m16 m9 m10 m18 m19 m22 m24 m25 m27 m29}
-    {m13 m14 m2 m1 m17 m23 m7 m8 m11 m12 m20 m21 m26 m28 m30 m3 m4}
+    {m5a m24 | m18 m6a}
+    {m5b m19 m22 | m25 m6b}
+    {m27 m15 m9 | m10 m16 m29}
+    {m28 m13 m11 m7 m20 | m26 m21 m8 m12 m14 m30}
+    {m3 m1 m17 m23 | m2 m4}
+    {c1 c3 | c4 c2}
 }
 set ota_ports {VDD VSS INP INN OUTP OUTN CMC CMREF IREF}
+set ota_sides {
+    xp left gp left zp left OUTP left INP left
+    xn right gn right zn right OUTN right INN right
+}
+set ota_sensitive {xp xn gp gn zp zn pd OUTP OUTN INP INN}
+# riser columns from the devices outward, with supply columns between the signal ones
+set ota_risers {
+    left {VSS xp VDD gp VSS zp VDD OUTP VSS INP VDD}
+    right {VSS xn VDD gn VSS zn VDD OUTN VSS INN VDD}
+    centre {VDD pd VSS}
+}
+set ota_port_order {VSS OUTP VDD OUTN VSS INP VDD INN VSS CMC VDD CMREF IREF VSS}
 
 set cmfb_devices {
     m1  p VCM   P2B rpb   VDD 1   0.45 1
@@ -368,6 +387,320 @@ proc leaf {cell devices caps rows ports} {
     finish $cell
 }
 
+# a leaf of two mirrored halves about a centre line
+# Every track runs only between its own ends and its net's riser, so nets of opposite halves never
+# run side by side. Risers for the p half are left of the rows, for the n half right of them, and for
+# the bias nets in a gap on the centre line. Ports leave on a bundle of their own below the rows.
+proc footprint {spec} {
+    if {[lindex $spec 0] eq "c"} {
+        set side [lindex $spec 3]
+        return [list 2.6 [expr {$side + 3.8}] cap]
+    }
+    lassign $spec kind drain gate source bulk w l fingers
+    set width [expr {$fingers * ($l + 0.38) + ($kind eq "p" ? 2.56 : 1.94)}]
+    return [list 0 $width $kind$bulk]
+}
+
+proc spacing {left right} {
+    if {$left eq "cap" || $right eq "cap"} { return 2.4 }
+    if {$left ne $right} { return 3.0 }
+    if {[string index $left 0] eq "p"} { return 0.0 }
+    return 1.0
+}
+
+# the x of each end that mos or mim will return for a device placed at x
+proc reach {spec x} {
+    set ends {}
+    if {[lindex $spec 0] eq "c"} {
+        lassign $spec kind top bottom side
+        set cx [expr {$x + $side / 2.0 + 0.6}]
+        lappend ends [list $bottom [expr {$cx + 2.0}] down]
+        lappend ends [list $top [expr {$cx - $side / 2.0 - 2.4}] down]
+        return $ends
+    }
+    lassign $spec kind drain gate source bulk w l fingers
+    set pitch [expr {$l + 0.38}]
+    set cx [expr {$x + [lindex [footprint $spec] 1] / 2.0}]
+    for {set k 0} {$k <= $fingers} {incr k} {
+        lappend ends [list [expr {$k % 2 ? $source : $drain}] [expr {$cx + ($k - $fingers / 2.0) * $pitch}] down]
+    }
+    for {set k 0} {$k < $fingers} {incr k} {
+        lappend ends [list $gate [expr {$cx + ($k + 0.5 - $fingers / 2.0) * $pitch}] up]
+    }
+    lappend ends [list $bulk [expr {$cx - $fingers * $pitch / 2.0 - 0.51}] down]
+    return $ends
+}
+
+# x of every device in a row, the left part ending at -gap/2 and the right part starting at gap/2
+proc place_row {row specs gap} {
+    set bar [lsearch $row |]
+    set placed {}
+    set x [expr {$gap / 2.0}]
+    set previous ""
+    foreach name [lrange $row [expr {$bar + 1}] end] {
+        lassign [footprint [dict get $specs $name]] lead width well
+        if {$previous ne ""} { set x [expr {$x + [spacing $previous $well]}] }
+        dict set placed $name [expr {$x + $lead}]
+        set x [expr {$x + $width}]
+        set previous $well
+    }
+    set x [expr {-$gap / 2.0}]
+    set previous ""
+    foreach name [lreverse [lrange $row 0 [expr {$bar - 1}]]] {
+        lassign [footprint [dict get $specs $name]] lead width well
+        if {$previous ne ""} { set x [expr {$x - [spacing $well $previous]}] }
+        set x [expr {$x - $width}]
+        dict set placed $name [expr {$x + $lead}]
+        set previous $well
+    }
+    return $placed
+}
+
+# tracks of one bundle: signal nets first, each clear of other signal nets on the tracks beside it
+proc pack {spans sensitive} {
+    set order {}
+    foreach pass {1 0} {
+        set group {}
+        dict for {net span} $spans {
+            if {($net in $sensitive) == $pass} {
+                lappend group [list $net [expr {[lindex $span 1] - [lindex $span 0]}]]
+            }
+        }
+        foreach item [lsort -real -decreasing -index 1 $group] { lappend order [lindex $item 0] }
+    }
+    set tracks {}
+    set found {}
+    foreach net $order {
+        lassign [dict get $spans $net] a b
+        for {set t 0} {1} {incr t} {
+            while {[llength $tracks] <= $t + 1} { lappend tracks {} }
+            set free 1
+            foreach {other c d} [lindex $tracks $t] {
+                if {$a < $d + 1.0 && $b > $c - 1.0} { set free 0 }
+            }
+            if {$net in $sensitive} {
+                foreach side [list [expr {$t - 1}] [expr {$t + 1}]] {
+                    if {$side < 0} continue
+                    foreach {other c d} [lindex $tracks $side] {
+                        if {$other in $sensitive && $a < $d + 1.0 && $b > $c - 1.0} { set free 0 }
+                    }
+                }
+            }
+            if {$free} break
+        }
+        lset tracks $t [concat [lindex $tracks $t] [list $net $a $b]]
+        dict set found $net $t
+    }
+    return $found
+}
+
+proc mirrored_leaf {cell devices caps rows ports sides sensitive risers port_order} {
+    global track_pitch leaf_tracks leaf_edge
+    load $cell -silent
+    set specs {}
+    foreach {name kind drain gate source bulk w l fingers} $devices {
+        dict set specs $name [list $kind $drain $gate $source $bulk $w $l $fingers]
+    }
+    foreach {name top bottom side} $caps {
+        dict set specs $name [list c $top $bottom $side]
+    }
+
+    # bundles each net meets: ports, then low and gate bundles of every row
+    set member {}
+    foreach net $ports { dict lappend member $net ports }
+    set r 0
+    foreach row $rows {
+        foreach name $row {
+            if {$name eq "|"} continue
+            set spec [dict get $specs $name]
+            if {[lindex $spec 0] eq "c"} {
+                set low [lrange $spec 1 2]
+                set high {}
+            } else {
+                lassign $spec kind drain gate source bulk
+                set low [list $drain $source $bulk]
+                set high [list $gate]
+            }
+            foreach net $low { dict lappend member $net low$r }
+            foreach net $high { dict lappend member $net gate$r }
+        }
+        incr r
+    }
+    dict for {net bundles} $member { dict set member $net [lsort -unique $bundles] }
+
+    # riser columns
+    set columns [dict create left {} right {} centre {}]
+    foreach side {left right centre} {
+        foreach net [dict get $risers $side] { dict lappend columns $side $net }
+    }
+    dict for {net bundles} $member {
+        if {[llength $bundles] < 2 || $net in {VDD VSS}} continue
+        set side centre
+        if {[dict exists $sides $net]} { set side [dict get $sides $net] }
+        if {$net ni [dict get $columns $side]} { dict lappend columns $side $net }
+    }
+    set count [llength [dict get $columns centre]]
+    set gap [expr {max(3.0, 2.0 + ($count - 1) * $track_pitch)}]
+
+    # placement across
+    set places {}
+    set xmin 0
+    set xmax 0
+    foreach row $rows {
+        set placed [place_row $row $specs $gap]
+        dict for {name x} $placed {
+            lassign [footprint [dict get $specs $name]] lead width
+            set xmin [expr {min($xmin, $x - $lead)}]
+            set xmax [expr {max($xmax, $x - $lead + $width)}]
+        }
+        lappend places $placed
+    }
+
+    # the outer left riser at x = -0.5, as the other leaves start near zero
+    set shift [expr {-0.5 - ($xmin - 1.0 - ([llength [dict get $columns left]] - 1) * $track_pitch)}]
+    set moved {}
+    foreach placed $places {
+        dict for {name x} $placed { dict set placed $name [expr {$x + $shift}] }
+        lappend moved $placed
+    }
+    set places $moved
+    set xmin [expr {$xmin + $shift}]
+    set xmax [expr {$xmax + $shift}]
+
+    set riser_x {}
+    set k 0
+    foreach net [dict get $columns left] {
+        dict lappend riser_x $net [expr {$xmin - 1.0 - $k * $track_pitch}]
+        incr k
+    }
+    set k 0
+    foreach net [dict get $columns centre] {
+        dict lappend riser_x $net [expr {$shift - $gap / 2.0 + 1.0 + $k * $track_pitch}]
+        incr k
+    }
+    set k 0
+    foreach net [dict get $columns right] {
+        dict lappend riser_x $net [expr {$xmax + 1.0 + $k * $track_pitch}]
+        incr k
+    }
+    set edge [expr {$xmax + 1.0 + ($k - 1) * $track_pitch + 0.5}]
+
+    # ends of every bundle, by net
+    set reached {}
+    set r 0
+    foreach row $rows placed $places {
+        dict for {name x} $placed {
+            foreach end [reach [dict get $specs $name] $x] {
+                lassign $end net ex way
+                set bundle [expr {$way eq "down" ? "low$r" : "gate$r"}]
+                dict lappend reached $bundle $net $ex
+            }
+        }
+        incr r
+    }
+
+    # span of a net's track in a bundle
+    set spans {}
+    foreach bundle [dict keys $reached] {
+        set xs {}
+        foreach {net ex} [dict get $reached $bundle] { dict lappend xs $net $ex }
+        dict for {net list} $xs {
+            if {[llength [dict get $member $net]] > 1} { set list [concat $list [dict get $riser_x $net]] }
+            set list [lsort -real $list]
+            dict set spans $bundle $net [list [expr {[lindex $list 0] - 0.25}] [expr {[lindex $list end] + 0.25}]]
+        }
+    }
+
+    set segments {}
+    set y 0.5
+    set port_tracks {}
+    foreach net $port_order {
+        set list [lsort -real [dict get $riser_x $net]]
+        lappend segments $net $y [expr {[lindex $list 0] - 0.25}] $edge
+        lappend port_tracks $net $y
+        set y [expr {$y + $track_pitch}]
+    }
+    set y [expr {$y + 1.0}]
+
+    set r 0
+    foreach row $rows placed $places {
+        set low [pack [dict get $spans low$r] $sensitive]
+        set tracks {}
+        set used 0
+        dict for {net t} $low {
+            dict set tracks $net [expr {$y + $t * $track_pitch}]
+            set used [expr {max($used, $t + 1)}]
+            lassign [dict get $spans low$r $net] a b
+            lappend segments $net [dict get $tracks $net] $a $b
+        }
+        set y [expr {$y + $used * $track_pitch + ([string match c* [lindex $row 0]] ? 2.5 : 1.0)}]
+
+        set ends {}
+        set top $y
+        dict for {name x} $placed {
+            set spec [dict get $specs $name]
+            if {[lindex $spec 0] eq "c"} {
+                lassign $spec kind pos neg side
+                set found [lindex [mim $name $pos $neg $side $x $y] 0]
+            } else {
+                set found [mos $name $spec $x $y]
+            }
+            set expected [lsort -real -index 1 [reach $spec $x]]
+            foreach end [lsort -real -index 1 $found] want $expected {
+                if {abs([lindex $end 1] - [lindex $want 1]) > 0.01 || [lindex $end 0] ne [lindex $want 0]} {
+                    error "$name: end [lrange $end 0 1] drawn where [lrange $want 0 1] was planned"
+                }
+            }
+            set ends [concat $ends $found]
+            lassign [bbox $name] x1 y1 x2 y2
+            set top [expr {max($top, $y2)}]
+        }
+        drop $ends $tracks down
+
+        if {[dict exists $spans gate$r]} {
+            set y [expr {$top + 1.0}]
+            set high [pack [dict get $spans gate$r] $sensitive]
+            set tracks {}
+            set used 0
+            dict for {net t} $high {
+                dict set tracks $net [expr {$y + $t * $track_pitch}]
+                set used [expr {max($used, $t + 1)}]
+                lassign [dict get $spans gate$r $net] a b
+                lappend segments $net [dict get $tracks $net] $a $b
+            }
+            drop $ends $tracks up
+            set y [expr {$y + $used * $track_pitch + 1.0}]
+        }
+        incr r
+    }
+
+    # tracks and risers
+    set levels {}
+    foreach {net ty a b} $segments {
+        hwire metal4 $ty $a $b 0.3
+        dict lappend levels $net $ty $a $b
+    }
+    dict for {net xs} $riser_x {
+        foreach x $xs {
+            set ys {}
+            foreach {ty a b} [dict get $levels $net] {
+                if {$a <= $x - 0.1 && $b >= $x + 0.1} { lappend ys $ty }
+            }
+            if {[llength $ys] < 2} { error "$net: riser at $x meets [llength $ys] tracks" }
+            set ys [lsort -real $ys]
+            vwire metal3 $x [expr {[lindex $ys 0] - 0.25}] [expr {[lindex $ys end] + 0.25}] 0.2
+            foreach ty $ys { dot via3 $x $ty 0.2 }
+        }
+    }
+
+    set leaf_tracks($cell) $port_tracks
+    set leaf_edge($cell) $edge
+    foreach net $ports {
+        pin $net metal4 [expr {$edge - 0.2}] [dict get $port_tracks $net]
+    }
+    finish $cell
+}
+
 # cs1/ci1 array with a ring of dummies
 # Neighbours of one kind share topmetal1 and metal5 bridges. Topmetal2 (tops) and metal4 (bottoms)
 # straps join the islands and leave the array, tops upward and bottoms downward, onto metal4 tracks.
@@ -574,7 +907,7 @@ proc int1 {} {
 random seed 1
 drc off
 if {[catch {
-    leaf ota $ota_devices $ota_caps $ota_rows $ota_ports
+    mirrored_leaf ota $ota_devices $ota_caps $ota_rows $ota_ports $ota_sides $ota_sensitive $ota_risers $ota_port_order
     leaf cmfb $cmfb_devices $cmfb_caps $cmfb_rows $cmfb_ports
     leaf tgate $tgate_devices {} $tgate_rows $tgate_ports
     caparray

@@ -60,11 +60,11 @@ set ota_sides {
     xn right gn right zn right OUTN right INN right
 }
 set ota_sensitive {xp xn gp gn zp zn pd OUTP OUTN INP INN}
-# riser columns from the devices outward, with supply columns between the signal ones
+# riser columns from the devices outward
 set ota_risers {
-    left {VSS xp VDD gp VSS zp VDD OUTP VSS INP VDD}
-    right {VSS xn VDD gn VSS zn VDD OUTN VSS INN VDD}
-    centre {VDD pd VSS}
+    left {xp gp zp OUTP INP VSS VDD}
+    right {xn gn zn OUTN INN VSS VDD}
+    centre {pd VSS VDD}
 }
 set ota_port_order {VSS OUTP VDD OUTN VSS INP VDD INN VSS CMC VDD CMREF IREF VSS}
 
@@ -456,7 +456,7 @@ proc place_row {row specs gap} {
     return $placed
 }
 
-# tracks of one bundle: signal nets first, each clear of other signal nets on the tracks beside it
+# tracks of one bundle: signal nets first, with no other net beside a signal net
 proc pack {spans sensitive} {
     set order {}
     foreach pass {1 0} {
@@ -478,12 +478,10 @@ proc pack {spans sensitive} {
             foreach {other c d} [lindex $tracks $t] {
                 if {$a < $d + 1.0 && $b > $c - 1.0} { set free 0 }
             }
-            if {$net in $sensitive} {
-                foreach side [list [expr {$t - 1}] [expr {$t + 1}]] {
-                    if {$side < 0} continue
-                    foreach {other c d} [lindex $tracks $side] {
-                        if {$other in $sensitive && $a < $d + 1.0 && $b > $c - 1.0} { set free 0 }
-                    }
+            foreach side [list [expr {$t - 1}] [expr {$t + 1}]] {
+                if {$side < 0} continue
+                foreach {other c d} [lindex $tracks $side] {
+                    if {($net in $sensitive || $other in $sensitive) && $a < $d + 1.0 && $b > $c - 1.0} { set free 0 }
                 }
             }
             if {$free} break
@@ -539,8 +537,21 @@ proc mirrored_leaf {cell devices caps rows ports sides sensitive risers port_ord
         if {[dict exists $sides $net]} { set side [dict get $sides $net] }
         if {$net ni [dict get $columns $side]} { dict lappend columns $side $net }
     }
-    set count [llength [dict get $columns centre]]
-    set gap [expr {max(3.0, 2.0 + ($count - 1) * $track_pitch)}]
+
+    # column offsets, a free column on each side of a signal riser
+    set offsets {}
+    foreach side {left right centre} {
+        set k -1
+        set previous 0
+        foreach net [dict get $columns $side] {
+            set signal [expr {$net in $sensitive}]
+            incr k [expr {$k >= 0 && ($signal || $previous) ? 2 : 1}]
+            dict lappend offsets $side $net [expr {$k * $track_pitch}]
+            set previous $signal
+        }
+        dict set offsets $side:width [expr {$k * $track_pitch}]
+    }
+    set gap [expr {max(3.0, 2.0 + [dict get $offsets centre:width])}]
 
     # placement across
     set places {}
@@ -557,7 +568,7 @@ proc mirrored_leaf {cell devices caps rows ports sides sensitive risers port_ord
     }
 
     # the outer left riser at x = -0.5, as the other leaves start near zero
-    set shift [expr {-0.5 - ($xmin - 1.0 - ([llength [dict get $columns left]] - 1) * $track_pitch)}]
+    set shift [expr {-0.5 - ($xmin - 1.0 - [dict get $offsets left:width])}]
     set moved {}
     foreach placed $places {
         dict for {name x} $placed { dict set placed $name [expr {$x + $shift}] }
@@ -568,22 +579,16 @@ proc mirrored_leaf {cell devices caps rows ports sides sensitive risers port_ord
     set xmax [expr {$xmax + $shift}]
 
     set riser_x {}
-    set k 0
-    foreach net [dict get $columns left] {
-        dict lappend riser_x $net [expr {$xmin - 1.0 - $k * $track_pitch}]
-        incr k
+    foreach {net offset} [dict get $offsets left] {
+        dict lappend riser_x $net [expr {$xmin - 1.0 - $offset}]
     }
-    set k 0
-    foreach net [dict get $columns centre] {
-        dict lappend riser_x $net [expr {$shift - $gap / 2.0 + 1.0 + $k * $track_pitch}]
-        incr k
+    foreach {net offset} [dict get $offsets centre] {
+        dict lappend riser_x $net [expr {$shift - $gap / 2.0 + 1.0 + $offset}]
     }
-    set k 0
-    foreach net [dict get $columns right] {
-        dict lappend riser_x $net [expr {$xmax + 1.0 + $k * $track_pitch}]
-        incr k
+    foreach {net offset} [dict get $offsets right] {
+        dict lappend riser_x $net [expr {$xmax + 1.0 + $offset}]
     }
-    set edge [expr {$xmax + 1.0 + ($k - 1) * $track_pitch + 0.5}]
+    set edge [expr {$xmax + 1.0 + [dict get $offsets right:width] + 0.5}]
 
     # ends of every bundle, by net
     set reached {}

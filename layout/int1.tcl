@@ -49,8 +49,8 @@ set ota_caps {
 set ota_rows {
     {m5a m24 | m18 m6a}
     {m5b m19 m22 | m25 m6b}
-    {m27 m15 m9 | m10 m16 m29}
-    {m28 m13 m11 m7 m20 | m26 m21 m8 m12 m14 m30}
+    {m9 m15 m27 | m29 m16 m10}
+    {m11 m13 m28 m7 m20 | m26 m21 m8 m30 m14 m12}
     {m3 m1 m17 m23 | m2 m4}
     {c1 c3 | c4 c2}
 }

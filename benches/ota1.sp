@@ -283,10 +283,16 @@ foreach mode 1 0
       let ti = (1 - inet) / inet
       let loop = ({$vplot}.tv * ti - 1) / ({$vplot}.tv + ti + 2)
       let loop_mag = abs(loop)
+      * the continuous phase starts on either side of 180 degrees at 1 Hz in the held state, so the
+      * phase at the crossing is the wrapped phase a decade below it plus the continuous change
       let loop_phase = 180 / pi * cph(loop)
+      let loop_wrapped = 180 / pi * ph(loop)
       meas ac f_loop when loop_mag=1 fall=1
+      let f_ref = f_loop / 10
+      meas ac wrapped_ref find loop_wrapped at=$&f_ref
+      meas ac phase_ref find loop_phase at=$&f_ref
       meas ac phase_loop find loop_phase at=f_loop
-      let pm = 180 + phase_loop
+      let pm = 180 + wrapped_ref + phase_loop - phase_ref
       set pm = "$&pm"
       set f_loop = "$&f_loop"
 
@@ -310,9 +316,13 @@ foreach mode 1 0
       let loop = ({$vplot}.tv * ti - 1) / ({$vplot}.tv + ti + 2)
       let loop_mag = abs(loop)
       let loop_phase = 180 / pi * cph(loop)
+      let loop_wrapped = 180 / pi * ph(loop)
       meas ac f_cm when loop_mag=1 fall=1
+      let f_ref = f_cm / 10
+      meas ac wrapped_ref find loop_wrapped at=$&f_ref
+      meas ac phase_ref find loop_phase at=$&f_ref
       meas ac phase_cm find loop_phase at=f_cm
-      let cmpm = 180 + phase_cm
+      let cmpm = 180 + wrapped_ref + phase_cm - phase_ref
       set cmpm = "$&cmpm"
       set f_cm = "$&f_cm"
 

@@ -115,6 +115,17 @@ Drawn OTA wiring
 
 With the first layout of the OTA, the extracted ota1 bench at tt gave phase margins of 45.8 and 44.6 degrees (77.2 and 61.4 on the schematic) and common-mode margins of 36.3 and 29.8 degrees (68.8 and 59.3).
 Long metal4 tracks of different nets ran side by side, which coupled the high-impedance nodes of the two halves (gn to gp 61 fF, xn to xp 39 fF, gn to xp 37 fF).
+The OTA is now drawn as two mirrored halves with each metal4 track running only between its own ends, and no signal track has a neighbour of another net beside it.
+Supply shields 0.5 um away added more capacitance to ground than they removed, so free tracks replaced them.
+The cross couplings now extract below 4 fF, the OTA's wiring capacitance fell from 1591 to 783 fF, and the extracted ota1 margins at tt are 65.8 and 57.0 degrees (common mode 63.0 and 56.1).
+What remains is wire capacitance to the substrate on the first-stage outputs xp and xn (about 65 fF each), which lowers the second pole.
+
+Loop margin read 360 degrees high
+---------------------------------
+
+The AC benches first read the phase at the loop's unity-gain crossing from the continuous phase starting at 1 Hz.
+In the held network the loop phase at 1 Hz lies near 180 degrees and falls on either branch, so with one layout every margin read 360 degrees high (423 for a true 63), which would have passed any failing margin.
+The margin is now 180 degrees plus the wrapped phase a decade below the crossing plus the continuous change from there to the crossing.
 
 First layout of the integrator
 ------------------------------

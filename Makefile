@@ -20,7 +20,7 @@ build/cells/%.spice: cells/%.sch
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory; set top_is_subckt 1' -o build/cells $<
 	@grep -q '^\.subckt $* ' $@ || { echo "no .subckt $* in $@"; rm -f $@; exit 1; }
 
-layout: build/layout/int1.gds
+layout: build/layout/int1.gds build/extracted/ota.spice
 
 # magic saves every cell in the folder it runs in, so it starts from an empty one
 build/layout/int1.gds: layout/int1.tcl
@@ -28,6 +28,16 @@ build/layout/int1.gds: layout/int1.tcl
 	mkdir -p build/layout
 	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/int1.tcl > magic.log 2>&1 < /dev/null
 	@if grep -q '^int1.tcl:' build/layout/magic.log || [ ! -s $@ ]; then grep '^int1.tcl:' build/layout/magic.log; rm -f $@; exit 1; fi
+
+# the simulated ota: magic's extraction with its parallel fingers merged, since one device per
+# finger more than doubled the transistor count of each modulator run
+OTA_PORTS := VDD VSS INP INN OUTP OUTN CMC CMREF IREF
+
+build/extracted/ota.spice: build/layout/int1.gds layout/extract.tcl scripts/fingers.tcl
+	rm -f build/extracted/ota.*
+	mkdir -p build/extracted
+	cd build/extracted && EXTRACT_CELL=ota magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/extract.tcl > magic.log 2>&1 < /dev/null
+	tclsh scripts/fingers.tcl build/extracted/ota.magic.spice $@ $(OTA_PORTS)
 
 picture: build/int1.png
 

@@ -2,6 +2,7 @@ noise: first integrator held in phase 2, input-referred in-band noise of the mod
 .param fast=1 held1=1 period=488.28125n gap=8n early=3n edge=2n
 .param half={period / 2}
 .param rhold=1 lhold=1e12
+.param guess_cmc1=0.8
 .param offset_s1p=0 offset_s1n=0 offset_c1=-0.8 rknown=1
 .param start_s1p={vcm} start_s1n={vcm} start_x1p={vcm} start_x1n={vcm} start_c1=0.8
 
@@ -99,6 +100,10 @@ lhc1 kc1 cmc1 {lhold}
 * charges at the start of the settling transient, from the held state
 .ic v(s1p)={start_s1p} v(s1n)={start_s1n} v(x1p)={start_x1p} v(x1n)={start_x1n} v(cmc1)={start_c1}
 
+* the held operating point starts its search from the settled cmc, since a nodeset on the
+* outputs or summing nodes pulls the high-gain network into a railed solution
+.nodeset v(cmc1)={guess_cmc1}
+
 * wire loads of the modulator's top level
 xwvcm vcm 0 cparasitic c=80f
 xwrefp refp 0 cparasitic c=80f
@@ -191,6 +196,7 @@ foreach mode 1 0
   alterparam offset_s1n = $&offset
   let offset = now_cmc1 - now_vcm - 0.25 * tanh((out_cm1 - now_vcm) / 0.25)
   alterparam offset_c1 = $&offset
+  alterparam guess_cmc1 = $&now_cmc1
   alterparam rhold = 1
   alterparam lhold = 1e12
   alterparam held1 = 0

@@ -2,6 +2,7 @@ ota2: second-integrator ota in its network with the comparator input as its load
 .param fast=1 held1=1 period=488.28125n gap=8n early=3n edge=2n
 .param half={period / 2}
 .param rhold=1 lhold=1e12
+.param guess_cmc2=0.8
 .param offset_s2p=0 offset_s2n=0 offset_c2=-0.8
 .param start_s2p={vcm} start_s2n={vcm} start_x2p={vcm} start_x2n={vcm} start_c2=0.8
 
@@ -93,6 +94,10 @@ lhc2 kc2 cmc2 {lhold}
 
 * charges at the start of the settling transient, from the held state
 .ic v(s2p)={start_s2p} v(s2n)={start_s2n} v(x2p)={start_x2p} v(x2n)={start_x2n} v(cmc2)={start_c2}
+
+* the held operating point starts its search from the settled cmc, since a nodeset on the
+* outputs or summing nodes pulls the high-gain network into a railed solution
+.nodeset v(cmc2)={guess_cmc2}
 
 * wire loads of the modulator's top level
 xwvcm vcm 0 cparasitic c=80f
@@ -192,6 +197,7 @@ foreach mode 1 0
     alterparam offset_s2n = $&offset
     let offset = now_cmc2 - now_vcm - 0.25 * tanh((out_cm2 - now_vcm) / 0.25)
     alterparam offset_c2 = $&offset
+    alterparam guess_cmc2 = $&now_cmc2
     alterparam rhold = 1
     alterparam lhold = 1e12
     alterparam held1 = {2 - $phase}

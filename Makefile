@@ -8,7 +8,7 @@ NETLISTS := $(CELLS:%=build/cells/%.spice)
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: all cells layout picture unit signoff signoff-int1 test demo ic timing clean
+.PHONY: all cells layout picture unit signoff signoff-int1 test demo ic timing crossings clean
 
 all: cells
 
@@ -72,6 +72,12 @@ ic: cells
 	signoff sim $(CONFIG) ic_op --corner tt --schematic -j 1
 	tclsh scripts/icfit.tcl build/signoff/dondualbias.sim.ic/spec/ic/tt/ic_sweep.dat > build/ic_fit.txt
 	tclsh scripts/icreport.tcl build/ic_fit.txt build/signoff/dondualbias.sim.ic_op/spec/ic_op/tt/ic_op.dat build/cells/ota.spice
+
+# each block's shortest bench at the crossings of the specification's ranges, outside CI
+CROSSINGS := ff_hot_low,ss_hot_low,ss_cold_low,ss_passive_bcs,ff_passive_wcs
+
+crossings: cells layout
+	signoff sim crossings/crossings.toml clkgen ota1 ota2 noise loop --corner $(CROSSINGS) --out build/crossings
 
 timing: cells
 	signoff sim $(CONFIG) timing --corner tt

@@ -134,3 +134,20 @@ The generator places a device by the lower-left corner of its boundary, while it
 The guard ring's metal1 is 0.16 um wide, narrower than a via1, so every bulk via sits on a 0.36 um metal1 pad (V1.c).
 The generator's stripes and gate pads are below the metal2 minimum area for 0.45 um gates and widths under 0.85 um, so the script adds metal2 there (M2.d).
 Magic reloads stale .mag files from its folder, so the make target deletes them before each run.
+
+Slow-scan common-mode recovery after the low kick
+-------------------------------------------------
+
+In the start-up bench at tt, the slow-scan case that forces each CMC 0.5 V below CMREF and the outputs 0.5 V above VCM left a common-mode error of 93 mV 64 clocks later (the specification allows 50 mV), while every fast-scan case and the other slow-scan cases stayed within 38 mV.
+A slow-scan run of that case with the internal nodes saved shows why.
+After the kick the outputs of both integrators fall to 0 V and CMC is pulled below ground (-0.3 V) through the CMFB capacitors, so the loop starts from the rails.
+The switched-capacitor CMFB brings the outputs back within about 16 clocks, but the common mode then wanders by 50 to 180 mV from clock 16 to clock 48 before it settles, which a loop with one correction per clock and the slow-scan OTA current cannot damp in time.
+This is the first recorded attempt at the row. A larger CMFB sampling capacitor, for a larger correction per clock, is the next change to try. startup_slow stays on the pending list.
+
+Stops that remain
+-----------------
+
+With every repair above in place, three of the fourteen dc runs of the sign-off run still stopped with "timestep too small, trouble with node vcm": dc_fast at ff_hot at 89.6 us, dc_fast mismatch sample 1 at tt at 183 us and dc_slow mismatch sample 2 at tt at 882 us.
+The ff_hot run was repeated with every node saved from 88.5 us to the stop.
+It stops 0.4 ns into a rising edge of the bench clock, after steps of 12 ns, 0.16 ns and 0.33 ns, while only the clock generator's input inverter has begun to move, no latch is near balance and no node is beyond its rails by more than 1.4 mV.
+No node or device at fault was found in the waveforms, so the runs stay on the pending list with this record. The same netlist with one device per OTA finger ran this ff_hot deck to its end (0.098% FS), so the stop moves with small changes of the netlist.

@@ -352,7 +352,8 @@ proc measure::run_folder {arguments} {
 
 proc measure::require_span {wave tstop} {
     set end [last_time $wave]
-    if {$end < $tstop * (1.0 - 1e-6)} {
+    # ngspice echoes tstop to six digits, so it can lie up to 5e-6 of itself past the record's end
+    if {$end < $tstop * (1.0 - 1e-5)} {
         error "[dict get $wave file] ends at $end s, before tstop = $tstop s"
     }
 }

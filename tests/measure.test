@@ -516,6 +516,16 @@ test dcpost-1.12 {a wait that is no whole clock count fails} -setup {
     run_post dcpost.tcl $folder
 } -result {1 {dcpost: wait = 16.5 is not a whole number of clocks}}
 
+test span-1.1 {a tstop rounded up in its sixth digit still passes} -body {
+    set wave [dict create file w.txt columns [dict create time {0.0 1.505336914063e-03}]]
+    measure::require_span $wave 0.00150534
+} -result {}
+
+test span-1.2 {a record a microsecond short fails} -body {
+    set wave [dict create file w.txt columns [dict create time {0.0 1.504336914063e-03}]]
+    measure::require_span $wave 0.00150534
+} -returnCodes error -match glob -result {w.txt ends at * before tstop*}
+
 test dcpost-1.9 {no run folder fails} -setup {
     set saved [array get env SIGNOFF_DIR]
     unset -nocomplain env(SIGNOFF_DIR)

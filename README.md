@@ -13,32 +13,50 @@ Both integrators are bottom-plate sampled with Cs/Ci = 0.2 in cap_cmim (Cs1 = 1 
 
 ## Results
 
-No row of the specification is met yet. Every whole-modulator transient (dc, toggle, start-up) stops in ngspice with "timestep too small" long before its judged windows, and the AC and noise benches do not reach a held operating point, so the sign-off run ends `SIGNOFF OPEN` with every row on the pending list (signoff/pending gives each reason). *Design failures* records what was tried.
+The figures below come from one whole sign-off run (`.ci/run` in a fresh clone of this tree, 8 cores, 92 minutes of wall time). Every transistor figure is a simulation of the schematic netlists, with the drawn OTA, CMFB and transmission gates simulated from their capacitance-only extractions. That run ended `SIGNOFF FAIL`, because the pending list did not yet match it. Every row that it did not meet now stands in signoff/pending with its reason and best figure, and the run has not been repeated on that list.
 
-The block figures below come from the cells' own benches, run outside the sign-off tool on the schematic netlists at the typical corner unless stated. They were run once while the blocks were designed and are not part of the sign-off run.
+| row | limit | tt | ss_cold | ff_hot | bench |
+|---|---|---|---|---|---|
+| sinc2 DC error, fast-scan | 1% FS | 0.098 | 0.147 | stops at 89.6 us | dc_fast |
+| sinc2 DC error, slow-scan | 1% FS | 0.049 | 0.049 | 0.098 | dc_slow |
+| sinc2 DC error, fast-scan, 4 mismatch samples at tt | 1% FS | 0.147 to 0.244, sample 1 stops at 183 us | | | dc_fast |
+| sinc2 DC error, slow-scan, 4 mismatch samples at tt | 1% FS | 0.147 to 0.293, sample 2 stops at 882 us | | | dc_slow |
+| power, fast-scan | 400 uW | 229.3 | | | dc_fast |
+| power, slow-scan (stretch 30 uW) | 50 uW | 21.3 | | | dc_slow |
+| OTA1 DC gain, fast / slow | 66 dB | 100.9 / 104.8 | 101.1 / 104.9 | 100.3 / 105.8 | ota1, extracted OTA |
+| OTA1 phase margin, fast / slow | 50 deg | 63.4 / 55.7 | 53.8 / 57.7 | 60.7 / 55.3 | ota1, extracted OTA |
+| OTA1 common-mode margin, fast / slow | 50 deg | 60.3 / 53.5 | 67.6 / 55.7 | 55.8 / 52.0 | ota1, extracted OTA |
+| OTA2 DC gain, fast / slow | 66 dB | 101.7 / 106.2 | 101.9 / 106.2 | 101.1 / 108.5 | ota2, extracted OTA |
+| OTA2 phase margin, fast / slow | 50 deg | 73.9 / 65.0 | 79.7 / 66.3 | 67.9 / 64.8 | ota2, extracted OTA |
+| OTA2 common-mode margin, fast / slow | 50 deg | 63.1 / 58.3 | 68.9 / 60.1 | 59.4 / 57.0 | ota2, extracted OTA |
+| input-referred noise, fast-scan, estimate | 50 uVrms | 28.2 | 26.9 | 34.3 | noise |
+| input-referred noise, slow-scan, estimate | 50 uVrms | 25.6 | no figure | 31.3 | noise |
+| common-mode error after start-up, fast-scan | 50 mV | 35.3 | 31.8 | 32.3 | startup |
+| common-mode error after start-up, slow-scan | 50 mV | 47.7 | 58.4 | 42.3 | startup |
+| sinc2 error 256 clocks after a mode change, to slow / to fast | 1% FS | 0.098 / 0.049 | 0.049 / 0.049 | 0.098 / 0.049 | toggle |
+
+The toggle figures were computed from that run's records after a fix to the record-length check, whose six-digit end time had refused them. The model, agreement, sinc3 and flow rows are not built yet. The drawn first integrator passes its own sign-off (DRC, LVS and its input-capacitance rows, signoff/int1.toml), and both planted faults (Miller capacitors, a left-out Cs1 unit) are caught.
+
+These figures come from the blocks' own benches, run through `signoff sim` at tt outside the sign-off run:
 
 | block | figure | value | run |
 |---|---|---|---|
 | IC fit | Ispec per square, n (NMOS / PMOS) | 270 nA, 1.32 / 117 nA, 1.53 | ic bench, tt |
 | OTA1 | input-pair IC, fast / slow | 1.62 / 0.10 | operating point of OTA1 in its integrator network, tt |
-| OTA1 | DC gain, fast / slow | 100.9 / 104.6 dB | integrator network with bench-driven phases, loop probe at the OTA outputs |
-| OTA1 | GBW in phase 2, fast / slow | 14.1 / 1.55 MHz | same |
-| OTA1 | phase margin, worse phase, fast / slow | 79 / 61 degrees | same |
-| OTA1 | common-mode loop phase margin, fast / slow | 67 / 59 degrees | same |
-| OTA1 | quiescent current, fast / slow | 38.0 / 2.65 uA | same, averaged over the running transient |
+| loop | a1, a2, b2 fast-scan | 0.1998, 0.2009, 0.0806 | loop bench, tt, x2 held within 1.8 mV in phase 1 |
+| loop | a1, a2, b2 slow-scan | 0.1996, 0.1999, 0.0801 | same |
 | clkgen | non-overlap, tt / ss_cold / ff_hot | 6.73 / 7.62 / 6.43 ns (smallest of both edges and rates) | clkgen bench, each output loaded by its fanout |
 | clkgen | largest excursion of any net beyond the rails | 45 to 63 mV over the corners | same |
 | clkgen | VDD current at tt, 2.048 MHz / 250 kHz | 8.68 / 1.06 uA | same |
-| comparator | decision time for 1 mV | 0.45 to 1.0 ns over the corners | comparator through 1 kohm with 1 pF, tt, ss_cold, ff_hot |
-| comparator | input offset, 20 mismatch samples | 8.1 mV sigma | same, mismatch models |
+| modulator | slow-scan power held at fast-scan bias | 192.4 uW | dc_slow, tt, second transient |
 
-The OTA figures were taken with the switch phases driven by bench pulse sources in place of the clock generator, and before the OTA's nulling resistor became a MOS pair, so they are indicative only.
+The loop figures were taken with the extracted OTA before its fingers were merged, the clock-generator figures on the schematic.
 
 ## Getting started
 
-The project needs ngspice 45, xschem, tclsh 8.6 with tcllib, GNU make, the IHP SG13G2 kit under `$PDK_ROOT` (default /opt/pdk) and `signoff`, the sign-off command of this project's flow. Only a last line of `SIGNOFF PASS` from `signoff run` is signed off; `SIGNOFF OPEN` means every failure is on the pending list.
+The project needs ngspice 45, xschem, Magic, netgen, KLayout, tclsh 8.6 with tcllib, GNU make, the IHP SG13G2 kit under `$PDK_ROOT` (default /opt/pdk) and `signoff`, the sign-off command of this project's flow. Only a last line of `SIGNOFF PASS` from `signoff run` is signed off; `SIGNOFF OPEN` means every failure is on the pending list.
 
-Run the whole modulator in fast-scan mode with DC inputs of +0.25 and -0.5 FS at the typical corner. It prints the worst sinc2 error of each input, the mean sinc2 output and the power, once the transient runs through; at present it stops with "timestep too small" about 100 clocks in and prints the ngspice error instead:
+Run the whole modulator in fast-scan mode with DC inputs of +0.25 and -0.5 FS at the typical corner, one simulation of about 30 CPU minutes. It prints the worst sinc2 error of each input, the mean sinc2 output of each input and the power:
 
     make demo
 
@@ -50,7 +68,7 @@ The first integrator is drawn by one Magic script with the kit's device generato
 
     make signoff-int1
 
-`make ic` prints the fitted specific currents and slope factors and the inversion coefficient of every OTA device in each mode, and `make timing` times a 32-clock run of the modulator in each mode (*Timing record*). Both rest on modulator transients and can stop the same way.
+`make ic` prints the fitted specific currents and slope factors and the inversion coefficient of every OTA device in each mode, `make timing` times a 32-clock run of the modulator in each mode (*Timing record*), and `make crossings` runs each block's shortest bench at the crossings of the specification's ranges, outside CI (not run yet).
 
 ## Layout of the repository
 

@@ -143,13 +143,13 @@ R14 to R18 come from reading the netlists and waveforms of the first built modul
      - Slow-scan mismatch samples at tt stopped 0.8 to 1.1 µs into the supply ramp, near VDD = 0.55 V.
      - serious
      - Smooth bench sources (a tanh bias sink, counted pulse trains for the toggle clock), and a slow-scan step limit of 25 ns. A preference capacitor on the comparator's SR latch only moved the stop to another sample (*Design failures*).
-     - The dc_slow runs at every corner and sample, whose supply ramps now reach their ends, and the start-up bench, which keeps the ramp.
+     - The dc_slow runs at every corner and sample, whose supply ramps now reach their ends, and the start-up bench, which keeps the ramp. Three dc runs still stop later in the run (*Design failures*, Stops that remain) and stand on the pending list.
    * - R17
      - The CPU budget did not close.
      - The benches as first built needed about 16,000 clocks at 3.8 s each, two hours on 8 cores.
      - serious
-     - Fewer events per clock edge (R18), short start-up cases and the timing record of every bench.
-     - *Timing record*, with the wall time of the whole CI on a clean clone.
+     - Fewer events per clock edge (R18), judged windows from 16 clocks after each input step as the measured step response allows, the extracted OTA's fingers merged back into one device each, and the timing record.
+     - *Timing record*: 2.7 to 2.9 s per clock and 92 minutes for the whole CI on 8 cores, within the 120-minute limit and above the 30-minute aim.
    * - R18
      - The clock generator drove floating nodes far beyond the rails.
      - Its NOR stacks of long-channel PMOS and its long-channel delay inverters swung internal nodes from -4.8 V to +4.0 V at tt, and the ff_hot dc_fast run stopped on such an edge.

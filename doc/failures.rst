@@ -138,7 +138,8 @@ Magic reloads stale .mag files from its folder, so the make target deletes them 
 Slow-scan common-mode recovery after the low kick
 -------------------------------------------------
 
-In the start-up bench at tt, the slow-scan case that forces each CMC 0.5 V below CMREF and the outputs 0.5 V above VCM left a common-mode error of 93 mV 64 clocks later (the specification allows 50 mV), while every fast-scan case and the other slow-scan cases stayed within 38 mV.
+In the start-up bench at tt with the OTA extracted one device per finger, the slow-scan case that forces each CMC 0.5 V below CMREF and the outputs 0.5 V above VCM left a common-mode error of 93 mV 64 clocks later (the specification allows 50 mV), while every fast-scan case and the other slow-scan cases stayed within 38 mV.
+In the sign-off run, with the fingers merged, the worst slow-scan error was 47.7 mV at tt, 58.4 mV at ss_cold and 42.3 mV at ff_hot.
 A slow-scan run of that case with the internal nodes saved shows why.
 After the kick the outputs of both integrators fall to 0 V and CMC is pulled below ground (-0.3 V) through the CMFB capacitors, so the loop starts from the rails.
 The switched-capacitor CMFB brings the outputs back within about 16 clocks, but the common mode then wanders by 50 to 180 mV from clock 16 to clock 48 before it settles, which a loop with one correction per clock and the slow-scan OTA current cannot damp in time.

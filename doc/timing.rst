@@ -70,5 +70,7 @@ Clocks in a sign-off run
 
 The whole-modulator benches add up to about 10,600 clocks, or about 30,000 CPU seconds at 2.8 s per clock.
 That is about 63 minutes on 8 cores and over four hours on 2 cores, where CI's 120-minute limit would stop it.
-The dc benches judge every window from 16 clocks after each input step, since the windows that begin right at the step of the dc_fast run at tt already lay within the pattern error (0.049% FS) of the later ones, which cut them from 547 to 451 clocks.
-The toggle bench is the longest single run and dc and toggle together hold CI above the 30-minute aim of the specification.
+The dc benches judge every window from 16 clocks after each input step, since in the dc_fast run at tt with the first clock generator the windows that begin right at the step already lay within the pattern error (0.049% FS) of the later ones, which cut them from 547 to 451 clocks.
+The whole CI (``.ci/run`` in a fresh clone with an empty HOME, 8 cores) took 92 minutes of wall time, of which the modulator sign-off took 90 minutes (its spec check 5372 s).
+Two or three debugging runs of ngspice shared the machine during its first hour, so the figure is a little high.
+The toggle bench is the longest single run (771 clocks), and the 14 dc runs carry most of the CPU time, so those two benches hold CI far above the 30-minute aim of the specification. On a 2-core machine the same CI would exceed the 120-minute limit.

@@ -68,7 +68,7 @@ The first integrator is drawn by one Magic script with the kit's device generato
 
     make signoff-int1
 
-`make ic` prints the fitted specific currents and slope factors and the inversion coefficient of every OTA device in each mode, `make timing` times a 32-clock run of the modulator in each mode (*Timing record*), and `make crossings` runs each block's shortest bench at the crossings of the specification's ranges, outside CI (not run yet).
+`make ic` prints the fitted specific currents and slope factors and the inversion coefficient of every OTA device in each mode, `make timing` times a 32-clock run of the modulator in each mode (*Timing record*), and `make crossings` runs each block's shortest bench at the crossings of the specification's ranges, outside CI (*Crossing runs*).
 
 ## Layout of the repository
 
@@ -76,9 +76,10 @@ The first integrator is drawn by one Magic script with the kit's device generato
 |---|---|
 | cells/ | xschem leaf cells: bias, ota, cmfb, tgate, comparator, clkgen, dacsel, outbuf |
 | spice/ | hand-written SPICE above the leaves: int1, int2, dsm |
-| layout/ | the Magic script that draws int1, and the picture script |
+| layout/ | the Magic scripts that draw int1 and extract the OTA, and the picture script |
+| crossings/ | the configuration of the crossing runs, outside CI |
 | benches/ | ngspice decks of the benches and their shared fixtures |
 | scripts/ | Tcl measurement code (sinc2, error, power, IC fit and report) |
 | tests/ | tcltest suites, their inputs in tests/cases/ and planted faults in tests/faults/ |
 | signoff/ | sign-off configuration, the locked limits and the pending list |
-| doc/ | design review, design failures, timing record |
+| doc/ | design review, design failures, timing record, crossing runs |

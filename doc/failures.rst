@@ -150,5 +150,5 @@ Stops that remain
 
 With every repair above in place, three of the fourteen dc runs of the sign-off run still stopped with "timestep too small, trouble with node vcm": dc_fast at ff_hot at 89.6 us, dc_fast mismatch sample 1 at tt at 183 us and dc_slow mismatch sample 2 at tt at 882 us.
 The ff_hot run was repeated with every node saved from 88.5 us to the stop.
-It stops 0.4 ns into a rising edge of the bench clock, after steps of 12 ns, 0.16 ns and 0.33 ns, while only the clock generator's input inverter has begun to move, no latch is near balance and no node is beyond its rails by more than 1.4 mV.
-No node or device at fault was found in the waveforms, so the runs stay on the pending list with this record. The same netlist with one device per OTA finger ran this ff_hot deck to its end (0.098% FS), so the stop moves with small changes of the netlist.
+It stops 0.4 ns into a rising edge of the bench clock, after steps of 12 ns, 0.16 ns and 0.33 ns, while only the clock generator's input inverter has begun to move, no latch is near balance and no node is beyond its rails by more than 0.5 mV.
+No node or device at fault was found in the waveforms, so the runs stay on the pending list with this record. An earlier netlist (the first OTA layout, extracted one device per finger) ran this ff_hot deck to its end (0.098% FS), so the stop moves with changes of the netlist.

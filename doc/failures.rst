@@ -145,10 +145,33 @@ After the kick the outputs of both integrators fall to 0 V and CMC is pulled bel
 The switched-capacitor CMFB brings the outputs back within about 16 clocks, but the common mode then wanders by 50 to 180 mV from clock 16 to clock 48 before it settles, which a loop with one correction per clock and the slow-scan OTA current cannot damp in time.
 This is the first recorded attempt at the row. A larger CMFB sampling capacitor, for a larger correction per clock, is the next change to try. startup_slow stays on the pending list.
 
-Stops that remain
------------------
+Stops at regenerative events
+----------------------------
 
-With every repair above in place, three of the fourteen dc runs of the sign-off run still stopped with "timestep too small, trouble with node vcm": dc_fast at ff_hot at 89.6 us, dc_fast mismatch sample 1 at tt at 183 us and dc_slow mismatch sample 2 at tt at 882 us.
-The ff_hot run was repeated with every node saved from 88.5 us to the stop.
-It stops 0.4 ns into a rising edge of the bench clock, after steps of 12 ns, 0.16 ns and 0.33 ns, while only the clock generator's input inverter has begun to move, no latch is near balance and no node is beyond its rails by more than 0.5 mV.
-No node or device at fault was found in the waveforms, so the runs stay on the pending list with this record. An earlier netlist (the first OTA layout, extracted one device per finger) ran this ff_hot deck to its end (0.098% FS), so the stop moves with changes of the netlist.
+With every repair above in place, whole-modulator runs still stopped now and then with "timestep too small, trouble with node vcm", and the stops moved from machine to machine.
+The sign-off run of the previous landing stopped dc_fast at ff_hot (89.6 us) and two mismatch samples; CI, on another machine with the same netlists, ran those through and stopped four other runs instead, one of them dc_fast mismatch sample 1 at tt at 5.36316 us.
+Runs here are repeatable bit for bit, but a change in the last bits of the libm that ngspice loads (glibc's FMA and non-FMA code paths) is enough to change a whole run.
+
+A copy of that sample-1 deck with its 1 kohm input resistor changed by a few parts in 1e9 reproduced the CI stop at exactly 5.36316 us in two of five runs, which made the stop cheap to study.
+It falls 3 ns before the end of the first phase 1 after the supply ramp.
+Integrator 2's outputs still sit at 0.52 and 0.61 V there, so the comparator's NMOS input pair barely conducts and the latch stays balanced for 240 ns before it regenerates.
+The stop comes 0.4 ns into that regeneration, as the SR latch starts to flip.
+The accepted steps before it were 0.2 to 1.3 ns, so it is not a step that crossed the edge.
+The final step is cut to the minimum step divided by 8 (1.526e-20 s in fast-scan mode and 3.125e-20 s in slow-scan mode, the minimum being 1e-11 of the step limit), which means Newton failed at every step size down to 1e-19 s.
+The node named in the message is stale: no device in the design limits its junction voltages, so ngspice's convergence test is the only one that can fail, and vcm is only the first node it checks after the sources.
+
+The likely cause was read in ngspice's source and has not been tested with a rebuilt ngspice. After a failed Newton iteration the transient cuts the step by 8 and starts again from the last iterate, not from the last accepted point.
+Its own devices then use the predicted voltages, but OSDI devices (every sg13_hv transistor here) are evaluated at that last iterate.
+A Newton iteration that diverges once during a fast regeneration therefore leaves every retry at a smaller step starting from the diverged point, which would explain why no step size recovers.
+With the truncation-error factor trtol at 1 instead of 7 the two stopping copies ran through, but with twice the time points per clock, which the CI budget cannot carry.
+
+The fix is in the benches.
+Every whole-modulator run (dc_fast, dc_slow and its fast-bias run, toggle and each start-up mode) and every settling transient of the AC and noise benches is repeated from the start, up to three times, with a step limit 10%, 20% and 30% shorter, when it stops before its end.
+A shorter step limit moves the run onto other time points, and the stopping copy above ran through with a step limit of a 44th of the period.
+No tolerance changes, the retry prints where the first attempt stopped, and a run that stops four times still prints no figure.
+The comparator's long balance in the first clock is a start-up event only, since x2 reaches its common mode within a few clocks.
+
+The held operating points of the AC and noise benches had the same kind of fragility.
+At ss_cold in slow-scan mode the noise bench's held state failed gmin and source stepping and fell back to a transient operating point 0.75 V off the settled common mode, so no figure was printed. CI's ota1 run at tt printed no fast-scan figure although the run here did, and its log is not at hand, so whether its held state or its settling transient failed is not known.
+Each held operating point now allows 3000 Newton iterations instead of ngspice's default of 100.
+With it the noise bench at ss_cold printed 24.4 uVrms in slow-scan mode.

@@ -150,7 +150,10 @@ Stops at regenerative events
 
 With every repair above in place, whole-modulator runs still stopped now and then with "timestep too small, trouble with node vcm", and the stops moved from machine to machine.
 The sign-off run of the previous landing stopped dc_fast at ff_hot (89.6 us) and two mismatch samples; CI, on another machine with the same netlists, ran those through and stopped four other runs instead, one of them dc_fast mismatch sample 1 at tt at 5.36316 us.
-Runs here are repeatable bit for bit, but a change in the last bits of the libm that ngspice loads (glibc's FMA and non-FMA code paths) is enough to change a whole run.
+Runs here are repeatable bit for bit from one netlist, but the simulated OTA netlist was not the same from one build to the next.
+Magic writes the extracted capacitors in a different order on every run (four builds gave four orders of the same 162 capacitors), and the order of a netlist's lines changes the simulator's rounding, which a delta-sigma loop then carries into a different bitstream.
+A change in the last bits of the libm that ngspice loads (glibc's FMA and non-FMA code paths) also changed a whole run here.
+The finger-merging script now sorts every device and capacitor line and names the merged devices in that order, so every build simulates the same netlist.
 
 A copy of that sample-1 deck with its 1 kohm input resistor changed by a few parts in 1e9 reproduced the CI stop at exactly 5.36316 us in two of five runs, which made the stop cheap to study.
 It falls 3 ns before the end of the first phase 1 after the supply ramp.

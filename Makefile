@@ -8,7 +8,7 @@ NETLISTS := $(CELLS:%=build/cells/%.spice)
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: all cells layout picture unit signoff signoff-int1 test demo ic timing crossings clean
+.PHONY: all cells layout picture unit goals signoff signoff-int1 test demo ic timing crossings clean
 
 all: cells
 
@@ -62,7 +62,25 @@ signoff: cells layout build/layout/int1.spice
 	signoff run $(CONFIG) || status=1; \
 	exit $$status
 
-test: cells unit signoff
+# the loop and clock-generator goals, which a configuration of kind models cannot judge, since it
+# sees only the figures of specification rows and runs no bench that no row names
+SIM := build/signoff/dondualbias.sim
+
+goals: cells layout
+	rm -rf $(SIM).loop $(SIM).clkgen
+	signoff sim $(CONFIG) loop --corner tt --samples 0 -j 1
+	signoff sim $(CONFIG) clkgen --corner tt,ss_cold,ff_hot --samples 0 -j 3
+	tclsh scripts/goals.tcl loop $(SIM).loop/spec/loop/tt/post.log \
+		clkgen $(SIM).clkgen/spec/clkgen/tt/run.log $(SIM).clkgen/spec/clkgen/ss_cold/run.log \
+		$(SIM).clkgen/spec/clkgen/ff_hot/run.log
+
+# every part runs, and any one failing fails the target
+test: cells layout
+	status=0; \
+	$(MAKE) unit || status=1; \
+	$(MAKE) goals || status=1; \
+	$(MAKE) signoff || status=1; \
+	exit $$status
 
 demo: cells
 	signoff sim $(CONFIG) dc_fast --corner tt --samples 0 -j 1

@@ -17,23 +17,11 @@ vinp inp_src 0 pwl(0 0 {tramp} {vcm + 0.75 * upos} {tchange} {vcm + 0.75 * upos}
 vinn inn_src 0 pwl(0 0 {tramp} {vcm - 0.75 * upos} {tchange} {vcm - 0.75 * upos} {tchange + 2n} {vcm - 0.75 * uneg})
 
 .save v(clkd) v(dout) i(vdd) i(vddd)
-.param divisions=40
-.tran {period / 400} {tstop} 0 {period / divisions} uic
+.tran {period / 400} {tstop} 0 {period / 40} uic
 
 .control
 set num_threads=1
 run
-* a run that stops with "timestep too small" is repeated with a shorter step limit (Design
-* failures, Stops at regenerative events)
-foreach divisions 44 48 52
-  let reached = vecmax(time)
-  if reached < p_tstop - p_period / 100
-    echo "the run stopped at $&reached s and is repeated with a step limit of a period / $divisions"
-    alterparam divisions = $divisions
-    reset
-    run
-  end
-end
 set wr_singlescale
 set wr_vecnames
 set numdgt=12

@@ -19,23 +19,11 @@ vinn inn_src 0 pwl(0 0 {tramp} {vcm - 0.75 * upos} {tchange} {vcm - 0.75 * upos}
 .save v(clkd) v(dout) i(vdd) i(vddd)
 * steps of at most 25 ns: with 100 ns steps some mismatch samples stopped in the supply ramp
 * near VDD = 0.55 V, where every latch and gate starts to gain at once
-.param divisions=160
-.tran {period / 400} {tstop} 0 {period / divisions} uic
+.tran {period / 400} {tstop} 0 {period / 160} uic
 
 .control
 set num_threads=1
 run
-* a run that stops with "timestep too small" is repeated with a shorter step limit (Design
-* failures, Stops at regenerative events)
-foreach divisions 176 192 208
-  let reached = vecmax(time)
-  if reached < p_tstop - p_period / 100
-    echo "the run stopped at $&reached s and is repeated with a step limit of a period / $divisions"
-    alterparam divisions = $divisions
-    reset
-    run
-  end
-end
 set wr_singlescale
 set wr_vecnames
 set numdgt=12
@@ -61,17 +49,7 @@ echo fastbias_from = $&t16 >> params.txt
 echo fastbias_to = $&t32 >> params.txt
 alterparam fastbias = 1
 reset
-set fastbias_end = "$&t32"
-set fastbias_step = "$&tstep"
 tran $&tstep $&t32 0 $&tmax uic
-foreach divisions 176 192 208
-  let reached = vecmax(time)
-  if reached < $fastbias_end - p_period / 100
-    echo "the fast-bias run stopped at $&reached s and is repeated with a step limit of a period / $divisions"
-    let tmax = p_period / $divisions
-    tran $fastbias_step $fastbias_end 0 $&tmax uic
-  end
-end
 wrdata fastbias.txt i(vdd) i(vddd)
 .endc
 .end

@@ -33,17 +33,7 @@ foreach mode 1 0
   let tstop = p_tramp + ($lead + $clocks + 0.25) * $per
   let tstep = $per / 400
   let tmax = $per / $steps
-  set run_end = "$&tstop"
-  set run_step = "$&tstep"
   tran $&tstep $&tstop 0 $&tmax uic
-  foreach shorter 1.1 1.2 1.3
-    let reached = vecmax(time)
-    if reached < $run_end - $per / 100
-      echo "$name: the run stopped at $&reached s and is repeated with a step limit $shorter times shorter"
-      let tmax = $per / $steps / $shorter
-      tran $run_step $run_end 0 $&tmax uic
-    end
-  end
 
   * the second tran replaces this plot, so both files are written here
   let x1 = v(xdut.x1p) - v(xdut.x1n)

@@ -160,17 +160,7 @@ foreach mode 1 0
   let tmax = $per / 40
   set tend = "$&tend"
   save v(x2p) v(x2n) v(s2p) v(s2n) v(cmc2) v(vcm)
-  set settle_step = "$&tstep"
-  set settle_limit = "$&tmax"
   tran $&tstep $tend 0 $&tmax
-  foreach shorter 1.1 1.2 1.3
-    let reached = vecmax(time)
-    if reached < $tend - $per / 100
-      echo "$name: the settling transient stopped at $&reached s and is repeated with a step limit $shorter times shorter"
-      let tmax = $settle_limit / $shorter
-      tran $settle_step $tend 0 $&tmax
-    end
-  end
   set settle_plot = $curplot
   let tlast = vecmax(time)
   if tlast < $tend - $per / 100

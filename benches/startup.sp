@@ -83,23 +83,11 @@ foreach mode 1 0
   reset
   let tmax = limit
   let tstep = per / 400
-  set case_end = "$&tstop"
-  set case_period = "$&per"
-  set case_limit = "$&limit"
-  set case_step = "$&tstep"
   tran $&tstep $&tstop 0 $&tmax uic
-  foreach shorter 1.1 1.2 1.3
-    let reached = vecmax(time)
-    if reached < $case_end - $case_period
-      echo "the run stopped at $&reached s and is repeated with a step limit $shorter times shorter"
-      let tmax = $case_limit / $shorter
-      tran $case_step $case_end 0 $&tmax uic
-    end
-  end
   set worst = 0
   set ok_$mode = 1
-  let reached = vecmax(time)
-  if reached < $case_end - $case_period
+  let reached = time[length(time) - 1]
+  if reached < tstop - per
     set ok_$mode = 0
   end
   let window = 10e-6

@@ -4,7 +4,7 @@ toggle: modulator at +0.25 FS, fast-scan 128 clocks, slow-scan 320, fast-scan 32
 .param t2={t1 + 320 * tslow}
 .param tstop={t2 + 323 * tfast}
 .param u=0.25
-.csparam p_vddd={vddd} p_tstop={tstop} p_period={tfast} p_tslow={t1} p_tfast={t2} p_u={u}
+.csparam p_vddd={vddd} p_tstop={tstop} p_tslow={t1} p_tfast={t2} p_u={u}
 
 .include $ROOT/benches/dsm_fixture.sp
 
@@ -20,23 +20,11 @@ vinp inp_src 0 pwl(0 0 {tramp} {vcm + 0.75 * u})
 vinn inn_src 0 pwl(0 0 {tramp} {vcm - 0.75 * u})
 
 .save v(clkd) v(dout) v(mode)
-.param divisions=20
-.tran {tfast / 400} {tstop} 0 {tfast / divisions} uic
+.tran {tfast / 400} {tstop} 0 {tfast / 20} uic
 
 .control
 set num_threads=1
 run
-* a run that stops with "timestep too small" is repeated with a shorter step limit (Design
-* failures, Stops at regenerative events)
-foreach divisions 22 24 26
-  let reached = vecmax(time)
-  if reached < p_tstop - p_period / 100
-    echo "the run stopped at $&reached s and is repeated with a step limit of a fast period / $divisions"
-    alterparam divisions = $divisions
-    reset
-    run
-  end
-end
 set wr_singlescale
 set wr_vecnames
 set numdgt=12

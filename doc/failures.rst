@@ -148,8 +148,8 @@ This is the first recorded attempt at the row. A larger CMFB sampling capacitor,
 Stops at regenerative events
 ----------------------------
 
-With every repair above in place, whole-modulator runs still stopped now and then with "timestep too small, trouble with node vcm", and the stops moved from machine to machine.
-The sign-off run of the previous landing stopped dc_fast at ff_hot (89.6 us) and two mismatch samples; CI, on another machine with the same netlists, ran those through and stopped four other runs instead, one of them dc_fast mismatch sample 1 at tt at 5.36316 us.
+With every repair above in place, whole-modulator runs still stopped now and then with "timestep too small, trouble with node vcm", and the stops moved from one build to the next.
+The sign-off run of the previous landing stopped dc_fast at ff_hot (89.6 us) and two mismatch samples; CI, with a build of its own from the same sources, ran those through and stopped four other runs instead, one of them dc_fast mismatch sample 1 at tt at 5.36316 us.
 Runs here are repeatable bit for bit from one netlist, but the simulated OTA netlist was not the same from one build to the next.
 Magic writes the extracted capacitors in a different order on every run (four builds gave four orders of the same 162 capacitors), and the order of a netlist's lines changes the simulator's rounding, which a delta-sigma loop then carries into a different bitstream.
 A change in the last bits of the libm that ngspice loads (glibc's FMA and non-FMA code paths) also changed a whole run here.
@@ -168,10 +168,10 @@ Its own devices then use the predicted voltages, but OSDI devices (every sg13_hv
 A Newton iteration that diverges once during a fast regeneration therefore leaves every retry at a smaller step starting from the diverged point, which would explain why no step size recovers.
 With the truncation-error factor trtol at 1 instead of 7 the two stopping copies ran through, but with twice the time points per clock, which the CI budget cannot carry.
 
-The fix is in the benches.
-Every whole-modulator run (dc_fast, dc_slow and its fast-bias run, toggle and each start-up mode) and every settling transient of the AC and noise benches is repeated from the start, up to three times, with a step limit 10%, 20% and 30% shorter, when it stops before its end.
-A shorter step limit moves the run onto other time points, and the stopping copy above ran through with a step limit of a 44th of the period.
-No tolerance changes, the retry prints where the first attempt stopped, and a run that stops four times still prints no figure.
+A repeat of a stopped run inside its deck, from the start with a step limit 10% shorter, ran that copy through in plain ngspice.
+The sign-off voids every run whose log holds an ngspice error, a repeated one included, so such a repeat cannot rescue a figure and costs CI the time of a second run.
+It was tried in every whole-modulator deck and taken out again, and no tolerance was changed.
+What remains is that each build now simulates the same netlist (above), so a run that stops here stops in the same way in CI as long as CI's machine rounds as this one does, and the stopped runs stand on the pending list with this record.
 The comparator's long balance in the first clock is a start-up event only, since x2 reaches its common mode within a few clocks.
 
 The held operating points of the AC and noise benches had the same kind of fragility.

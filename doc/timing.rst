@@ -74,10 +74,3 @@ The dc benches judge every window from 16 clocks after each input step, since in
 The whole CI (``.ci/run`` in a fresh clone with an empty HOME, 8 cores) took 92 minutes of wall time, of which the modulator sign-off took 90 minutes (its spec check 5372 s).
 Two or three debugging runs of ngspice shared the machine during its first hour, so the figure is a little high.
 The toggle bench is the longest single run (771 clocks), and the 14 dc runs carry most of the CPU time, so those two benches hold CI far above the 30-minute aim of the specification. On a 2-core machine the same CI would exceed the 120-minute limit.
-
-Repeated runs
--------------
-
-A whole-modulator run or a settling transient that stops with "timestep too small" is repeated from its start with a shorter step limit, up to three times (Design failures, Stops at regenerative events).
-A repeat costs the time up to the stop again, so a toggle run that stops late can nearly double, and the longest single run then sets the wall time of CI.
-

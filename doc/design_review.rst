@@ -131,7 +131,7 @@ R14 to R18 come from reading the netlists and waveforms of the first built modul
      - tt, fast-scan, +0.25 FS: with Cd2's top plates on int2's summing nodes, x2 stepped by ±0.118 V in every φ1, both integrators railed and the worst sinc2 window was 6.0 to 7.1% FS.
      - serious
      - Cd2's top plates sit on Cs2's switched top plates (VCM in φ1, the summing node in φ2), so Cd2 is emptied in φ1 and gives its charge only in φ2.
-     - The loop bench, which fits a1, a2 and b2 from the integrator outputs of the whole modulator in each mode and checks that x2 holds still in φ1 (goals of the sign-off configuration), and the dc rows.
+     - The loop bench, which fits a1, a2 and b2 from the integrator outputs of the whole modulator in each mode and checks that x2 holds still in φ1 (goals of the sign-off configuration, checked by ``make goals`` in the test command since the sign-off cannot judge them), and the dc rows.
    * - R15
      - The transient step control was blind and its integration method rang.
      - Every whole-modulator run stopped with "timestep too small" before its judged windows. The default chgtol ignored the charge of most nodes, and the trapezoidal rule left the femtosecond internal nodes of the MOS models ringing.
@@ -143,13 +143,13 @@ R14 to R18 come from reading the netlists and waveforms of the first built modul
      - Slow-scan mismatch samples at tt stopped 0.8 to 1.1 µs into the supply ramp, near VDD = 0.55 V.
      - serious
      - Smooth bench sources (a tanh bias sink, counted pulse trains for the toggle clock), and a slow-scan step limit of 25 ns. A preference capacitor on the comparator's SR latch only moved the stop to another sample (*Design failures*).
-     - The dc_slow runs at every corner and sample, whose supply ramps now reach their ends, and the start-up bench, which keeps the ramp. Three dc runs still stop later in the run (*Design failures*, Stops that remain) and stand on the pending list.
+     - The dc_slow runs at every corner and sample, whose supply ramps now reach their ends, and the start-up bench, which keeps the ramp. Stops later in a run came from regenerative events and from a netlist whose line order changed with every build (*Design failures*, Stops at regenerative events). In the latest sign-off run, on the fixed netlist, every run reached its end.
    * - R17
      - The CPU budget did not close.
      - The benches as first built needed about 16,000 clocks at 3.8 s each, two hours on 8 cores.
      - serious
      - Fewer events per clock edge (R18), judged windows from 16 clocks after each input step as the measured step response allows, the extracted OTA's fingers merged back into one device each, and the timing record.
-     - *Timing record*: 2.7 to 2.9 s per clock and 92 minutes for the whole CI on 8 cores, within the 120-minute limit and above the 30-minute aim.
+     - *Timing record*: 2.9 to 3.9 s per clock in the sign-off run and 96 minutes for the whole CI on 8 cores, within the 120-minute limit and above the 30-minute aim.
    * - R18
      - The clock generator drove floating nodes far beyond the rails.
      - Its NOR stacks of long-channel PMOS and its long-channel delay inverters swung internal nodes from -4.8 V to +4.0 V at tt, and the ff_hot dc_fast run stopped on such an edge.

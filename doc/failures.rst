@@ -139,11 +139,21 @@ Slow-scan common-mode recovery after the low kick
 -------------------------------------------------
 
 In the start-up bench at tt with the OTA extracted one device per finger, the slow-scan case that forces each CMC 0.5 V below CMREF and the outputs 0.5 V above VCM left a common-mode error of 93 mV 64 clocks later (the specification allows 50 mV), while every fast-scan case and the other slow-scan cases stayed within 38 mV.
-In the sign-off run, with the fingers merged, the worst slow-scan error was 47.7 mV at tt, 58.4 mV at ss_cold and 42.3 mV at ff_hot.
-A slow-scan run of that case with the internal nodes saved shows why.
-After the kick the outputs of both integrators fall to 0 V and CMC is pulled below ground (-0.3 V) through the CMFB capacitors, so the loop starts from the rails.
-The switched-capacitor CMFB brings the outputs back within about 16 clocks, but the common mode then wanders by 50 to 180 mV from clock 16 to clock 48 before it settles, which a loop with one correction per clock and the slow-scan OTA current cannot damp in time.
-This is the first recorded attempt at the row. A larger CMFB sampling capacitor, for a larger correction per clock, is the next change to try. startup_slow stays on the pending list.
+With the fingers merged, the worst slow-scan error was 47.7 mV at tt, 58.4 mV at ss_cold and 42.3 mV at ff_hot, in the sign-off run of the previous landing and again in this one.
+
+A slow-scan run of that case at ss_cold with the CMC, CMREF and summing nodes saved shows the mechanism.
+After the kick both integrators' outputs fall to the rail, CMC is pulled 0.5 V below ground through the CMFB capacitors, CMREF drops to 0.1 V as the CMFB shares its charge, and the summing nodes' common mode falls 0.9 V.
+The outputs are back within 16 clocks, but then the output and summing-node common modes of integrator 1 swing together by 60 to 75 mV with a period of about 32 clocks, and the swing has hardly decayed from clock 36 to clock 53.
+Two charge loops set the common modes, and they are coupled.
+The CMFB corrects the output common mode by a quarter of its error each clock, while the summing-node common mode relaxes toward VCM only through Cs1's top-plate reset, about a sixth per clock, and any output common-mode step moves the summing nodes through Ci1 by the same amount.
+Two integrating loops with gains of 0.25 and 0.17 per clock ring with a period near 2 pi / sqrt(0.25 x 0.17), about 30 clocks, which matches the run.
+Fast-scan mode stays within 36 mV in every case at every corner, and its waveforms were not examined.
+
+The first attempt is the design as landed (a 50 fF CMFB sampling capacitor against 150 fF, a quarter of the error per clock).
+The second attempt doubled the sampling capacitor to 100 fF (0.4 of the error per clock), in the schematic and the drawn CMFB alike, with int1 still DRC-clean and LVS-matched.
+In the start-up bench it gave 46.6 mV at ss_cold and 41.1 mV at tt, but 84.4 mV at ff_hot, where fast-scan mode also rose from 32.7 to 45.3 mV, so a faster output loop alone moves the ring rather than damping it.
+It was taken back.
+A third attempt needs damping in the common-mode path itself, for example a summing-node common-mode reset or a CMFB that also acts on the first stage, and startup_slow stays on the pending list with two recorded attempts.
 
 Stops at regenerative events
 ----------------------------
@@ -173,6 +183,7 @@ The sign-off voids every run whose log holds an ngspice error, a repeated one in
 It was tried in every whole-modulator deck and taken out again, and no tolerance was changed.
 What remains is that each build now simulates the same netlist (above), so a run that stops here stops in the same way in CI as long as CI's machine rounds as this one does, and the stopped runs stand on the pending list with this record.
 The comparator's long balance in the first clock is a start-up event only, since x2 reaches its common mode within a few clocks.
+In the sign-off run on the fixed netlist (all 29 runs of its spec check, at every corner and sample) no run stopped, while the crossing run of the loop bench at ff, 85 C and 3.0 V still stopped 0.99 us into its supply ramp (Crossing runs).
 
 The held operating points of the AC and noise benches had the same kind of fragility.
 At ss_cold in slow-scan mode the noise bench's held state failed gmin and source stepping and fell back to a transient operating point 0.75 V off the settled common mode, so no figure was printed. CI's ota1 run at tt printed no fast-scan figure although the run here did, and its log is not at hand, so whether its held state or its settling transient failed is not known.

@@ -71,6 +71,49 @@ Clocks in a sign-off run
 The whole-modulator benches add up to about 10,600 clocks, or about 30,000 CPU seconds at 2.8 s per clock.
 That is about 63 minutes on 8 cores and over four hours on 2 cores, where CI's 120-minute limit would stop it.
 The dc benches judge every window from 16 clocks after each input step, since in the dc_fast run at tt with the first clock generator the windows that begin right at the step already lay within the pattern error (0.049% FS) of the later ones, which cut them from 547 to 451 clocks.
-The whole CI (``.ci/run`` in a fresh clone with an empty HOME, 8 cores) took 92 minutes of wall time, of which the modulator sign-off took 90 minutes (its spec check 5372 s).
-Two or three debugging runs of ngspice shared the machine during its first hour, so the figure is a little high.
-The toggle bench is the longest single run (771 clocks), and the 14 dc runs carry most of the CPU time, so those two benches hold CI far above the 30-minute aim of the specification. On a 2-core machine the same CI would exceed the 120-minute limit.
+Time of each bench in the sign-off run
+--------------------------------------
+
+The table gives the wall seconds of each ngspice run in the latest whole sign-off run (``.ci/run`` in a fresh clone with an empty HOME, 8 cores), read from the times of each run's command and log files.
+Eight or more runs shared the 8 cores throughout, and for most of the run one to three simulations of the start-up study and the goals check ran beside them, so a run's wall seconds are close to, and somewhat above, its CPU seconds.
+
+.. list-table::
+   :header-rows: 1
+
+   * - bench
+     - runs
+     - seconds per run
+     - seconds per clock
+   * - dc_fast
+     - 7
+     - 1444 to 1494
+     - 3.2 to 3.3
+   * - dc_slow
+     - 7
+     - 1762 to 1860
+     - 3.7 to 3.9, fast-bias run included
+   * - toggle
+     - 3
+     - 2240 to 2327
+     - 2.9 to 3.0
+   * - startup
+     - 3
+     - 1702 to 1863
+     - 3.2 to 3.5
+   * - ota1
+     - 3
+     - 160 to 185
+     - settling transients and AC of both phases and modes
+   * - ota2
+     - 3
+     - 81 to 92
+     - same
+   * - noise
+     - 3
+     - 46 to 58
+     - settling transients and noise of both modes
+
+The runs add up to about 36,000 seconds.
+The whole CI took 96 minutes of wall time, of which the modulator's spec check took 5587 s, against 92 minutes in the sign-off run of the previous landing (with a few debugging runs beside it) and 76 minutes in CI itself.
+The test command now also runs ``make goals`` (the loop bench at tt and the clock generator at three corners), about 5 minutes before the sign-off starts.
+The 14 dc runs carry most of the CPU time and the toggle runs are the longest single runs (771 clocks), so those two benches hold CI far above the 30-minute aim of the specification, and on a 2-core machine the same CI would exceed the 120-minute limit.

@@ -13,29 +13,29 @@ Both integrators are bottom-plate sampled with Cs/Ci = 0.2 in cap_cmim (Cs1 = 1 
 
 ## Results
 
-The figures below come from one whole sign-off run (`.ci/run` in a fresh clone of this tree, 8 cores, 92 minutes of wall time). Every transistor figure is a simulation of the schematic netlists, with the drawn OTA, CMFB and transmission gates simulated from their capacitance-only extractions. That run ended `SIGNOFF FAIL`, because the pending list did not yet match it. Every row that it did not meet now stands in signoff/pending with its reason and best figure, and the run has not been repeated on that list.
+The figures below come from one whole sign-off run (`.ci/run` in a fresh clone of this tree with an empty HOME, 8 cores, 96 minutes of wall time with other simulations sharing the machine). Every transistor figure is a simulation of the schematic netlists, with the drawn OTA, CMFB and transmission gates simulated from their capacitance-only extractions. That run ended `SIGNOFF FAIL` only because four rows on the pending list had been met; they have left the list since, and the run that lands with this tree is the check of the final list.
 
 | row | limit | tt | ss_cold | ff_hot | bench |
 |---|---|---|---|---|---|
-| sinc2 DC error, fast-scan | 1% FS | 0.098 | 0.147 | stops at 89.6 us | dc_fast |
+| sinc2 DC error, fast-scan | 1% FS | 0.098 | 0.098 | 0.098 | dc_fast |
 | sinc2 DC error, slow-scan | 1% FS | 0.049 | 0.049 | 0.098 | dc_slow |
-| sinc2 DC error, fast-scan, 4 mismatch samples at tt | 1% FS | 0.147 to 0.244, sample 1 stops at 183 us | | | dc_fast |
-| sinc2 DC error, slow-scan, 4 mismatch samples at tt | 1% FS | 0.147 to 0.293, sample 2 stops at 882 us | | | dc_slow |
+| sinc2 DC error, fast-scan, 4 mismatch samples at tt | 1% FS | 0.098 in each | | | dc_fast |
+| sinc2 DC error, slow-scan, 4 mismatch samples at tt | 1% FS | 0.098 to 0.147 | | | dc_slow |
 | power, fast-scan | 400 uW | 229.3 | | | dc_fast |
 | power, slow-scan (stretch 30 uW) | 50 uW | 21.3 | | | dc_slow |
 | OTA1 DC gain, fast / slow | 66 dB | 100.9 / 104.8 | 101.1 / 104.9 | 100.3 / 105.8 | ota1, extracted OTA |
-| OTA1 phase margin, fast / slow | 50 deg | 63.4 / 55.7 | 53.8 / 57.7 | 60.7 / 55.3 | ota1, extracted OTA |
-| OTA1 common-mode margin, fast / slow | 50 deg | 60.3 / 53.5 | 67.6 / 55.7 | 55.8 / 52.0 | ota1, extracted OTA |
+| OTA1 phase margin, fast / slow | 50 deg | 63.5 / 55.8 | 53.8 / 57.7 | 60.8 / 55.3 | ota1, extracted OTA |
+| OTA1 common-mode margin, fast / slow | 50 deg | 60.3 / 53.6 | 67.6 / 55.7 | 55.8 / 52.0 | ota1, extracted OTA |
 | OTA2 DC gain, fast / slow | 66 dB | 101.7 / 106.2 | 101.9 / 106.2 | 101.1 / 108.5 | ota2, extracted OTA |
-| OTA2 phase margin, fast / slow | 50 deg | 73.9 / 65.0 | 79.7 / 66.3 | 67.9 / 64.8 | ota2, extracted OTA |
+| OTA2 phase margin, fast / slow | 50 deg | 73.9 / 65.0 | 79.8 / 66.4 | 68.0 / 64.8 | ota2, extracted OTA |
 | OTA2 common-mode margin, fast / slow | 50 deg | 63.1 / 58.3 | 68.9 / 60.1 | 59.4 / 57.0 | ota2, extracted OTA |
 | input-referred noise, fast-scan, estimate | 50 uVrms | 28.2 | 26.9 | 34.3 | noise |
-| input-referred noise, slow-scan, estimate | 50 uVrms | 25.6 | no figure | 31.3 | noise |
-| common-mode error after start-up, fast-scan | 50 mV | 35.3 | 31.8 | 32.3 | startup |
-| common-mode error after start-up, slow-scan | 50 mV | 47.7 | 58.4 | 42.3 | startup |
+| input-referred noise, slow-scan, estimate | 50 uVrms | 25.6 | 24.4 | 31.3 | noise |
+| common-mode error after start-up, fast-scan | 50 mV | 35.2 | 31.7 | 32.7 | startup |
+| common-mode error after start-up, slow-scan | 50 mV | 47.7 | 58.4, not met | 42.3 | startup |
 | sinc2 error 256 clocks after a mode change, to slow / to fast | 1% FS | 0.098 / 0.049 | 0.049 / 0.049 | 0.098 / 0.049 | toggle |
 
-The toggle figures were computed from that run's records after a fix to the record-length check, whose six-digit end time had refused them. The model, agreement, sinc3 and flow rows are not built yet. The drawn first integrator passes its own sign-off (DRC, LVS and its input-capacitance rows, signoff/int1.toml), and both planted faults (Miller capacitors, a left-out Cs1 unit) are caught.
+startup_slow is on the pending list (Design failures, Slow-scan common-mode recovery), with two recorded attempts. The model, agreement, sinc3 and flow rows are not built yet. The drawn first integrator passes its own sign-off (DRC, LVS and its input-capacitance rows, signoff/int1.toml), and both planted faults (Miller capacitors, a left-out Cs1 unit) are caught.
 
 These figures come from the blocks' own benches, run through `signoff sim` at tt outside the sign-off run:
 
@@ -43,14 +43,14 @@ These figures come from the blocks' own benches, run through `signoff sim` at tt
 |---|---|---|---|
 | IC fit | Ispec per square, n (NMOS / PMOS) | 270 nA, 1.32 / 117 nA, 1.53 | ic bench, tt |
 | OTA1 | input-pair IC, fast / slow | 1.62 / 0.10 | operating point of OTA1 in its integrator network, tt |
-| loop | a1, a2, b2 fast-scan | 0.1998, 0.2009, 0.0806 | loop bench, tt, x2 held within 1.8 mV in phase 1 |
-| loop | a1, a2, b2 slow-scan | 0.1996, 0.1999, 0.0801 | same |
+| loop | a1, a2, b2 fast-scan | 0.2002, 0.2009, 0.0802 | loop bench, tt, x2 held within 0.38 mV in phase 1 |
+| loop | a1, a2, b2 slow-scan | 0.2002, 0.2011, 0.0803 | same, x2 held within 0.64 mV |
 | clkgen | non-overlap, tt / ss_cold / ff_hot | 6.73 / 7.62 / 6.43 ns (smallest of both edges and rates) | clkgen bench, each output loaded by its fanout |
-| clkgen | largest excursion of any net beyond the rails | 45 to 63 mV over the corners | same |
+| clkgen | largest excursion of any net beyond the rails | 44 to 63 mV over the corners | same |
 | clkgen | VDD current at tt, 2.048 MHz / 250 kHz | 8.68 / 1.06 uA | same |
-| modulator | slow-scan power held at fast-scan bias | 192.4 uW | dc_slow, tt, second transient |
+| modulator | slow-scan power held at fast-scan bias | 192.2 uW | dc_slow, tt, second transient, in the sign-off run above |
 
-The loop figures were taken with the extracted OTA before its fingers were merged, the clock-generator figures on the schematic.
+The loop and clock-generator figures are from `make goals` in a fresh clone of this tree (loop with the extracted OTA, clock generator on its schematic).
 
 ## Getting started
 
@@ -60,9 +60,11 @@ Run the whole modulator in fast-scan mode with DC inputs of +0.25 and -0.5 FS at
 
     make demo
 
-Build everything from source, run the Tcl tests and the whole sign-off:
+Build everything from source, run the Tcl tests, check the loop and clock-generator goals and run the whole sign-off:
 
     make test
+
+The goals step (`make goals`) runs the loop bench at tt and the clock-generator bench at the three corners and fails when a loop coefficient, the second integrator's hold, the clock non-overlap or a rail excursion misses its goal, since the sign-off judges no figure of a bench that no specification row names.
 
 The first integrator is drawn by one Magic script with the kit's device generators. The following builds its layout under build/layout (int1 and the leaves ota, cmfb and tgate, each as GDS) and signs it off on its own, with the kit's DRC deck, netgen LVS and its input-capacitance rows; `make picture` writes build/int1.png:
 

@@ -8,6 +8,10 @@ NETLISTS := $(CELLS:%=build/cells/%.spice)
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
+# magic sums extracted capacitance in an order that follows its heap addresses, so its values differ
+# in the sixth digit from run to run unless address randomisation is off
+MAGIC := setarch $(shell uname -m) -R magic -dnull -noconsole -rcfile $(MAGICRC)
+
 .PHONY: all cells layout picture unit goals signoff signoff-int1 test demo ic timing crossings clean
 
 all: cells
@@ -26,7 +30,7 @@ layout: build/layout/int1.gds build/extracted/ota.spice
 build/layout/int1.gds: layout/int1.tcl
 	rm -f build/layout/*.mag build/layout/*.gds
 	mkdir -p build/layout
-	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/int1.tcl > magic.log 2>&1 < /dev/null
+	cd build/layout && $(MAGIC) ../../layout/int1.tcl > magic.log 2>&1 < /dev/null
 	@if grep -q '^int1.tcl:' build/layout/magic.log || [ ! -s $@ ]; then grep '^int1.tcl:' build/layout/magic.log; rm -f $@; exit 1; fi
 
 # the simulated ota: magic's extraction with its parallel fingers merged, since one device per
@@ -36,7 +40,7 @@ OTA_PORTS := VDD VSS INP INN OUTP OUTN CMC CMREF IREF
 build/extracted/ota.spice: build/layout/int1.gds layout/extract.tcl scripts/fingers.tcl
 	rm -f build/extracted/ota.*
 	mkdir -p build/extracted
-	cd build/extracted && EXTRACT_CELL=ota magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/extract.tcl > magic.log 2>&1 < /dev/null
+	cd build/extracted && EXTRACT_CELL=ota $(MAGIC) ../../layout/extract.tcl > magic.log 2>&1 < /dev/null
 	tclsh scripts/fingers.tcl build/extracted/ota.magic.spice $@ $(OTA_PORTS)
 
 picture: build/int1.png

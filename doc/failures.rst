@@ -163,7 +163,11 @@ The sign-off run of the previous landing stopped dc_fast at ff_hot (89.6 us) and
 Runs here are repeatable bit for bit from one netlist, but the simulated OTA netlist was not the same from one build to the next.
 Magic writes the extracted capacitors in a different order on every run (four builds gave four orders of the same 162 capacitors), and the order of a netlist's lines changes the simulator's rounding, which a delta-sigma loop then carries into a different bitstream.
 A change in the last bits of the libm that ngspice loads (glibc's FMA and non-FMA code paths) also changed a whole run here.
-The finger-merging script now sorts every device and capacitor line and names the merged devices in that order, so every build simulates the same netlist.
+The finger-merging script now sorts every device and capacitor line and names the merged devices in that order.
+That was not enough: a second whole sign-off run, from a fresh clone of the same tree, got an OTA netlist whose sorted lines differed from the first run's in two capacitances in the sixth digit (19.99879 against 19.9988 fF), and two of its runs stopped (toggle at tt at 5.2 us and start-up at ff_hot at 73 us) where the first run's had ended.
+Magic sums the extracted capacitance in an order that follows its heap addresses, which address randomisation changes from run to run.
+The Makefile now runs Magic with randomisation off (setarch -R), and repeated builds in fresh clones then gave bit-identical OTA netlists, equal to the one most builds had given before.
+The second run was stopped there, and the sign-off runs of the cells that the sign-off extracts itself (CMFB and transmission gates) matched from build to build in every comparison made here.
 
 A copy of that sample-1 deck with its 1 kohm input resistor changed by a few parts in 1e9 reproduced the CI stop at exactly 5.36316 us in two of five runs, which made the stop cheap to study.
 It falls 3 ns before the end of the first phase 1 after the supply ramp.

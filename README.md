@@ -54,7 +54,7 @@ The loop and clock-generator figures are from `make goals` in a fresh clone of t
 
 ## Getting started
 
-The project needs ngspice 45, xschem, Magic, netgen, KLayout, tclsh 8.6 with tcllib, GNU make, the IHP SG13G2 kit under `$PDK_ROOT` (default /opt/pdk) and `signoff`, the sign-off command of this project's flow. Only a last line of `SIGNOFF PASS` from `signoff run` is signed off; `SIGNOFF OPEN` means every failure is on the pending list.
+The project needs ngspice 45, xschem, Magic, netgen, KLayout, tclsh 8.6 with tcllib, GNU make, setarch (util-linux), the IHP SG13G2 kit under `$PDK_ROOT` (default /opt/pdk) and `signoff`, the sign-off command of this project's flow. Only a last line of `SIGNOFF PASS` from `signoff run` is signed off; `SIGNOFF OPEN` means every failure is on the pending list.
 
 Run the whole modulator in fast-scan mode with DC inputs of +0.25 and -0.5 FS at the typical corner, one simulation of about 30 CPU minutes. It prints the worst sinc2 error of each input, the mean sinc2 output of each input and the power:
 

@@ -185,9 +185,9 @@ With the truncation-error factor trtol at 1 instead of 7 the two stopping copies
 A repeat of a stopped run inside its deck, from the start with a step limit 10% shorter, ran that copy through in plain ngspice.
 The sign-off voids every run whose log holds an ngspice error, a repeated one included, so such a repeat cannot rescue a figure and costs CI the time of a second run.
 It was tried in every whole-modulator deck and taken out again, and no tolerance was changed.
-What remains is that each build now simulates the same netlist (above), so a run that stops here stops in the same way in CI as long as CI's machine rounds as this one does, and the stopped runs stand on the pending list with this record.
+What remains is that each build now simulates the same netlist (above), so a run that stops here stops in the same way in CI as long as CI's machine rounds as this one does, and a run that stops goes on the pending list with this record. None is there now.
 The comparator's long balance in the first clock is a start-up event only, since x2 reaches its common mode within a few clocks.
-In the sign-off run on the fixed netlist (all 29 runs of its spec check, at every corner and sample) no run stopped, while the crossing run of the loop bench at ff, 85 C and 3.0 V still stopped 0.99 us into its supply ramp (Crossing runs).
+In the whole sign-off run of commit 11c266a (sorted OTA netlist, before Magic ran with randomisation off; its decks also held the in-deck repeat, which no run triggered) none of the 29 runs of its spec check stopped, and eight of them (toggle and start-up at three corners, dc_fast and dc_slow at tt), rerun on the final build, gave the same figures to the printed digit, while the crossing run of the loop bench at ff, 85 C and 3.0 V still stopped 0.99 us into its supply ramp (Crossing runs).
 
 The held operating points of the AC and noise benches had the same kind of fragility.
 At ss_cold in slow-scan mode the noise bench's held state failed gmin and source stepping and fell back to a transient operating point 0.75 V off the settled common mode, so no figure was printed. CI's ota1 run at tt printed no fast-scan figure although the run here did, and its log is not at hand, so whether its held state or its settling transient failed is not known.

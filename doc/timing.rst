@@ -74,7 +74,7 @@ The dc benches judge every window from 16 clocks after each input step, since in
 Time of each bench in the sign-off run
 --------------------------------------
 
-The table gives the wall seconds of each ngspice run in the latest whole sign-off run (``.ci/run`` in a fresh clone with an empty HOME, 8 cores), read from the times of each run's command and log files.
+The table gives the wall seconds of each ngspice run in the whole sign-off run of commit 11c266a (``.ci/run`` in a fresh clone with an empty HOME, 8 cores), read from the times of each run's command and log files.
 Eight or more runs shared the 8 cores throughout, and for most of the run one to three simulations of the start-up study and the goals check ran beside them, so a run's wall seconds are close to, and somewhat above, its CPU seconds.
 
 .. list-table::

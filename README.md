@@ -13,7 +13,7 @@ Both integrators are bottom-plate sampled with Cs/Ci = 0.2 in cap_cmim (Cs1 = 1 
 
 ## Results
 
-The figures below come from one whole sign-off run (`.ci/run` in a fresh clone of this tree with an empty HOME, 8 cores, 96 minutes of wall time with other simulations sharing the machine). Every transistor figure is a simulation of the schematic netlists, with the drawn OTA, CMFB and transmission gates simulated from their capacitance-only extractions. That run ended `SIGNOFF FAIL` only because four rows on the pending list had been met; they have left the list since, and the run that lands with this tree is the check of the final list.
+The figures below come from one whole sign-off run (`.ci/run` in a fresh clone of commit 11c266a of this tree with an empty HOME, 8 cores, 96 minutes of wall time with other simulations sharing the machine). Later commits changed no netlist or bench numerics; they made Magic's extraction repeatable, and eight of the runs (toggle and start-up at three corners, dc_fast and dc_slow at tt) repeated on the final build gave the same figures to the printed digit. `.ci/run` has not been repeated whole on the final commit. Every transistor figure is a simulation of the schematic netlists, with the drawn OTA, CMFB and transmission gates simulated from their capacitance-only extractions. That run ended `SIGNOFF FAIL` only because four rows on the pending list had been met; they have left the list since, and the run that lands with this tree is the check of the final list.
 
 | row | limit | tt | ss_cold | ff_hot | bench |
 |---|---|---|---|---|---|

@@ -10,8 +10,8 @@ vinn inn_src 0 pwl(0 0 {tramp} {vcm - 0.75 * 0.25})
 .control
 set num_threads=1
 echo "* drain currents averaged over the last four of 32 clocks at +0.25 FS" > ic_op.dat
-set pmos = ( 1 2 3 4 7 8 11 12 13 14 17 20 21 23 26 28 30 )
-set nmos = ( 5 6 9 10 15 16 18 19 22 24 25 27 29 )
+set pmos = ( 1 2 3 4 7 8 11 12 13 14 17 20 21 23 26 28 30 31 )
+set nmos = ( 5 6 9 10 15 16 18 19 22 24 25 27 29 32 )
 
 foreach mode 1 0
   if $mode = 1

@@ -8,8 +8,8 @@ T {reference diode, ic 0.5 slow and 9 fast} 60 -80 0 0 0.2 0.2 {}
 T {eight reference units} 560 -80 0 0 0.2 0.2 {}
 T {ic 0.1 slow and 1.6 fast, area for flicker} 1060 -80 0 0 0.2 0.2 {}
 T {ic 0.1 slow and 1.6 fast, area for flicker} 1560 -80 0 0 0.2 0.2 {}
-T {gate on cmref, ic 0.6 slow, long for flicker and gain} 2060 -80 0 0 0.2 0.2 {}
-T {gate on cmref, ic 0.6 slow, long for flicker and gain} 2560 -80 0 0 0.2 0.2 {}
+T {gate on vbn, ic 0.6 slow, long for flicker and gain} 2060 -80 0 0 0.2 0.2 {}
+T {gate on vbn, ic 0.6 slow, long for flicker and gain} 2560 -80 0 0 0.2 0.2 {}
 T {twice m26, cmc trims the class-ab feed} 60 220 0 0 0.2 0.2 {}
 T {twice m26, cmc trims the class-ab feed} 560 220 0 0 0.2 0.2 {}
 T {floating class-ab control, replica m18} 1060 220 0 0 0.2 0.2 {}
@@ -26,8 +26,8 @@ T {output nmos unit, sets vbn1} 60 820 0 0 0.2 0.2 {}
 T {output pmos unit, sets vbp1} 560 820 0 0 0.2 0.2 {}
 T {replica of m11} 1060 820 0 0 0.2 0.2 {}
 T {output nmos unit as sink} 1560 820 0 0 0.2 0.2 {}
-T {half unit for the cmref replica} 2060 820 0 0 0.2 0.2 {}
-T {one twelfth of a load at equal density} 2560 820 0 0 0.2 0.2 {}
+T {half unit, feeds the sink bias vbn} 2060 820 0 0 0.2 0.2 {}
+T {vbn diode, one twelfth of a load at equal density} 2560 820 0 0 0.2 0.2 {}
 T {two load fingers, cmc sets the class-ab feed} 60 1120 0 0 0.2 0.2 {}
 T {unit diode mirrored into m7 and m8} 560 1120 0 0 0.2 0.2 {}
 T {nulling resistor with m28, 15 to 30 kohm over swing and corners} 1060 1120 0 0 0.2 0.2 {}
@@ -38,6 +38,8 @@ T {miller to the nmos gate, sets gbw, top plate on xp} 2060 1120 0 0 0.2 0.2 {}
 T {miller to the nmos gate, sets gbw, top plate on xp} 2560 1120 0 0 0.2 0.2 {}
 T {miller to the pmos gate, top plate on gp} 60 1420 0 0 0.2 0.2 {}
 T {miller to the pmos gate, top plate on gp} 560 1420 0 0 0.2 0.2 {}
+T {copy of m23 for the cmfb reference alone} 1060 1420 0 0 0.2 0.2 {}
+T {cmref diode: the cmfb shares charge here, never on vbn} 1560 1420 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 0 0 0 {name=M1 l=2u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 1 {name=l1 lab=VDD}
 C {lab_pin.sym} -20 0 0 0 {name=l2 lab=IREF}
@@ -60,12 +62,12 @@ C {lab_pin.sym} 1520 30 0 1 {name=l15 lab=xn}
 C {lab_pin.sym} 1520 0 0 1 {name=l16 lab=tail}
 C {sg13g2_pr/sg13_hv_nmos.sym} 2000 0 0 0 {name=M5 l=6.5u w=15.6u ng=12 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 2020 -30 0 1 {name=l17 lab=xp}
-C {lab_pin.sym} 1980 0 0 0 {name=l18 lab=CMREF}
+C {lab_pin.sym} 1980 0 0 0 {name=l18 lab=vbn}
 C {lab_pin.sym} 2020 30 0 1 {name=l19 lab=VSS}
 C {lab_pin.sym} 2020 0 0 1 {name=l20 lab=VSS}
 C {sg13g2_pr/sg13_hv_nmos.sym} 2500 0 0 0 {name=M6 l=6.5u w=15.6u ng=12 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 2520 -30 0 1 {name=l21 lab=xn}
-C {lab_pin.sym} 2480 0 0 0 {name=l22 lab=CMREF}
+C {lab_pin.sym} 2480 0 0 0 {name=l22 lab=vbn}
 C {lab_pin.sym} 2520 30 0 1 {name=l23 lab=VSS}
 C {lab_pin.sym} 2520 0 0 1 {name=l24 lab=VSS}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 300 0 0 {name=M7 l=2u w=4u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
@@ -151,11 +153,11 @@ C {lab_pin.sym} 1520 900 0 1 {name=l88 lab=VSS}
 C {sg13g2_pr/sg13_hv_pmos.sym} 2000 900 0 0 {name=M23 l=2u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 2020 870 0 1 {name=l89 lab=VDD}
 C {lab_pin.sym} 1980 900 0 0 {name=l90 lab=IREF}
-C {lab_pin.sym} 2020 930 0 1 {name=l91 lab=CMREF}
+C {lab_pin.sym} 2020 930 0 1 {name=l91 lab=vbn}
 C {lab_pin.sym} 2020 900 0 1 {name=l92 lab=VDD}
 C {sg13g2_pr/sg13_hv_nmos.sym} 2500 900 0 0 {name=M24 l=6.5u w=1.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 2520 870 0 1 {name=l93 lab=CMREF}
-C {lab_pin.sym} 2480 900 0 0 {name=l94 lab=CMREF}
+C {lab_pin.sym} 2520 870 0 1 {name=l93 lab=vbn}
+C {lab_pin.sym} 2480 900 0 0 {name=l94 lab=vbn}
 C {lab_pin.sym} 2520 930 0 1 {name=l95 lab=VSS}
 C {lab_pin.sym} 2520 900 0 1 {name=l96 lab=VSS}
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 1200 0 0 {name=M25 l=6.5u w=2.6u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
@@ -209,3 +211,13 @@ C {opin.sym} -400 -50 0 0 {name=p6 lab=OUTN}
 C {ipin.sym} -400 -20 0 0 {name=p7 lab=CMC}
 C {opin.sym} -400 10 0 0 {name=p8 lab=CMREF}
 C {iopin.sym} -400 40 0 0 {name=p9 lab=IREF}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1000 1500 0 0 {name=M31 l=2u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1020 1470 0 1 {name=l129 lab=VDD}
+C {lab_pin.sym} 980 1500 0 0 {name=l130 lab=IREF}
+C {lab_pin.sym} 1020 1530 0 1 {name=l131 lab=CMREF}
+C {lab_pin.sym} 1020 1500 0 1 {name=l132 lab=VDD}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1500 1500 0 0 {name=M32 l=6.5u w=1.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1520 1470 0 1 {name=l133 lab=CMREF}
+C {lab_pin.sym} 1480 1500 0 0 {name=l134 lab=CMREF}
+C {lab_pin.sym} 1520 1530 0 1 {name=l135 lab=VSS}
+C {lab_pin.sym} 1520 1500 0 1 {name=l136 lab=VSS}

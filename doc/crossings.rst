@@ -2,7 +2,7 @@ Crossing runs
 =============
 
 Each block's shortest bench was run once at the crossings of the specification's ranges by ``make crossings`` (``signoff sim`` on crossings/crossings.toml, schematic netlists with the drawn OTA, CMFB and transmission gates from their extractions).
-These runs are outside CI. The table gives the run made after the held operating points of the AC and noise benches were allowed 3000 Newton iterations (Design failures, Stops at regenerative events), on the extracted OTA in its fixed line order. It took 5.7 minutes of wall time on 8 cores.
+These runs are outside CI. The table gives the run made after the OTA got a separate reference branch for its CMFB (Design failures, Common-mode latch after the low kick), on the extracted OTA in its fixed line order, with Magic run with address randomisation off. It took 5.8 minutes of wall time on 8 cores.
 
 .. list-table::
    :header-rows: 1
@@ -15,36 +15,37 @@ These runs are outside CI. The table gives the run made after the held operating
      - loop a1, a2, b2 slow-scan
    * - ff, 85 C, 3.0 V, bcs
      - 7.42 to 7.52 ns, 40 mV
-     - 59.5 / 58.9, 55.7 / 52.2
-     - 73.4 / 61.6, 64.6 / 56.9
+     - 59.5 / 61.4, 55.6 / 53.2
+     - 73.2 / 64.2, 64.5 / 58.7
      - 33.4 / 30.6
-     - stops in the supply ramp at 0.99 us
+     - 0.2002, 0.2014, 0.0803
    * - ss, 85 C, 3.0 V, wcs
      - 9.08 to 9.13 ns, 60 mV
-     - 54.3 / 68.5, 59.9 / 56.3
-     - 81.9 / 69.3, 68.3 / 60.6
-     - 33.0 / 29.9
-     - 0.2002, 0.2009, 0.0802
+     - 54.3 / 71.7, 59.7 / 58.0
+     - 81.7 / 72.8, 68.2 / 62.9
+     - 33.1 / 29.9
+     - 0.2001, 0.2011, 0.0802
    * - ss, 0 C, 3.0 V, wcs
      - 7.62 to 7.72 ns, 63 mV
-     - 53.8 / 67.6, 57.7 / 55.7
-     - 79.8 / 68.9, 66.4 / 60.1
+     - 53.8 / 70.7, 57.6 / 56.9
+     - 79.6 / 72.0, 66.3 / 61.8
      - 26.9 / 24.4
-     - 0.2001, 0.2013, 0.0803
+     - 0.2001, 0.2017, 0.0803
    * - ss, 27 C, 3.3 V, bcs passives
      - 7.42 to 7.45 ns, 58 mV
-     - 58.1 / 60.2, 55.4 / 52.7
-     - 73.7 / 62.6, 64.3 / 57.3
+     - 58.1 / 62.8, 55.4 / 53.7
+     - 73.6 / 65.4, 64.2 / 59.0
      - 29.6 / 26.7
      - 0.2002, 0.2012, 0.0803
    * - ff, 27 C, 3.3 V, wcs passives
      - 6.17 to 6.27 ns, 43 mV
-     - 66.4 / 60.3, 56.2 / 54.3
-     - 73.3 / 63.5, 65.7 / 59.2
+     - 66.3 / 62.4, 56.1 / 55.2
+     - 73.2 / 65.7, 65.6 / 60.7
      - 26.9 / 24.6
-     - 0.2001, 0.2010, 0.0802
+     - 0.2001, 0.2012, 0.0802
 
-Every AC and noise mode now prints a figure at every crossing, and every figure meets its limit.
-The OTA gains lie between 99.3 and 106.5 dB.
-The loop bench at ff, 85 C and 3.0 V stopped with "timestep too small" 0.99 us into its 5 us supply ramp, near the supply where the latches first gain, so that crossing has no loop figure and stays listed.
-The ss, 85 C, wcs crossing is where slow-scan GBW is lowest, and its slow-scan margins (59.9 and 56.3 degrees for OTA1) and noise hold.
+Every AC and noise mode prints a figure at every crossing, and every figure meets its limit.
+The OTA gains lie between 99.2 and 106.5 dB.
+The loop bench now reaches its end at every crossing, with every coefficient within 1% of its design value and x2 held within 1.4 mV in phase 1 (fast-scan a1, a2, b2 lie within the same range).
+At ff, 85 C and 3.0 V it had stopped with "timestep too small" 0.99 us into its 5 us supply ramp with the OTA before that change; the stop was not studied, so whether the common-mode latch played a part in it is not known.
+The ss, 85 C, wcs crossing is where slow-scan GBW is lowest, and its slow-scan margins (59.7 and 58.0 degrees for OTA1) and noise hold.

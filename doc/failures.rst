@@ -135,25 +135,34 @@ The guard ring's metal1 is 0.16 um wide, narrower than a via1, so every bulk via
 The generator's stripes and gate pads are below the metal2 minimum area for 0.45 um gates and widths under 0.85 um, so the script adds metal2 there (M2.d).
 Magic reloads stale .mag files from its folder, so the make target deletes them before each run.
 
-Slow-scan common-mode recovery after the low kick
--------------------------------------------------
+Common-mode latch after the low kick
+------------------------------------
 
 In the start-up bench at tt with the OTA extracted one device per finger, the slow-scan case that forces each CMC 0.5 V below CMREF and the outputs 0.5 V above VCM left a common-mode error of 93 mV 64 clocks later (the specification allows 50 mV), while every fast-scan case and the other slow-scan cases stayed within 38 mV.
-With the fingers merged, the worst slow-scan error was 47.7 mV at tt, 58.4 mV at ss_cold and 42.3 mV at ff_hot, in the sign-off run of the previous landing and again in this one.
+With the fingers merged, the worst slow-scan error was 47.7 mV at tt, 58.4 mV at ss_cold and 42.3 mV at ff_hot, in the sign-off run of commit 11c266a.
 
-A slow-scan run of that case at ss_cold with the CMC, CMREF and summing nodes saved shows the mechanism.
-After the kick both integrators' outputs fall to the rail, CMC is pulled 0.5 V below ground through the CMFB capacitors, CMREF drops to 0.1 V as the CMFB shares its charge, and the summing nodes' common mode falls 0.9 V.
-The outputs are back within 16 clocks, but then the output and summing-node common modes of integrator 1 swing together by 60 to 75 mV with a period of about 32 clocks, and the swing has hardly decayed from clock 36 to clock 53.
-Two charge loops set the common modes, and they are coupled.
-The CMFB corrects the output common mode by a quarter of its error each clock, while the summing-node common mode relaxes toward VCM only through Cs1's top-plate reset, about a sixth per clock, and any output common-mode step moves the summing nodes through Ci1 by the same amount.
-Two integrating loops with gains of 0.25 and 0.17 per clock ring with a period near 2 pi / sqrt(0.25 x 0.17), about 30 clocks, which matches the run.
-Fast-scan mode stays within 36 mV in every case at every corner, and its waveforms were not examined.
+The first reading of the waveforms saw only the common modes: after the kick the output and summing-node common modes of integrator 1 swung together by 60 to 75 mV with a period of about 32 clocks.
+It took them for two coupled charge loops, the CMFB correcting a quarter of the output error per clock and Cs1's top-plate reset a sixth of the summing-node error, which ring near 2 pi / sqrt(0.25 x 0.17), about 30 clocks.
+The second attempt followed that reading and doubled the CMFB sampling capacitor to 100 fF (0.4 of the error per clock), in the schematic and the drawn CMFB alike.
+It gave 46.6 mV at ss_cold and 41.1 mV at tt, but 84.4 mV at ff_hot, where fast-scan mode also rose from 32.7 to 45.3 mV, and it was taken back.
 
-The first attempt is the design as landed (a 50 fF CMFB sampling capacitor against 150 fF, a quarter of the error per clock).
-The second attempt doubled the sampling capacitor to 100 fF (0.4 of the error per clock), in the schematic and the drawn CMFB alike, with int1 still DRC-clean and LVS-matched.
-In the start-up bench it gave 46.6 mV at ss_cold and 41.1 mV at tt, but 84.4 mV at ff_hot, where fast-scan mode also rose from 32.7 to 45.3 mV, so a faster output loop alone moves the ring rather than damping it.
-It was taken back.
-A third attempt needs damping in the common-mode path itself, for example a summing-node common-mode reset or a CMFB that also acts on the first stage, and startup_slow stays on the pending list with two recorded attempts.
+A slow-scan run of the low-kick case at ss_cold, with the differential outputs, DOUT and the OTA's inner nodes saved, showed the real cause.
+The CMFB's reference CMREF was also the gate bias of the first-stage current sinks (M5, M6).
+In every phase 2 the CMFB's sampling capacitors, charged to the kicked error, shared their charge with CMREF and pulled it to 0.1 V and below.
+With the sinks off, the first-stage outputs rose to the tail, the output NMOS turned fully on, both outputs of each OTA sat at VSS, and CMC was held near -0.5 V by the switch junctions: a common-mode latch.
+Integrator 1 left it after 8 clocks, integrator 2 after 13.
+While integrator 2 was railed its differential output was zero, the comparator kept one decision, and integrator 1 integrated the reference by 0.3 V a clock to 2.7 V differential.
+When integrator 2 came back the second-order loop was overloaded and fell into a slowly decaying limit cycle of about 32 clocks, with runs of 16 equal bits, and the output common modes moved with the large swings.
+That was the ring: 64 clocks after the kick integrator 1 still swung 1.7 V differential and the worst common-mode error was 58.3 mV.
+
+The third attempt gives the CMFB a reference of its own.
+M31 and M32, a copy of the M23 and M24 branch, make CMREF, and M23 and M24 now make vbn, which only the sinks see, so the CMFB's charge sharing can no longer reach the first stage.
+It costs one more branch of half the reference current in each OTA.
+On the same debug deck (schematic OTA, slow-scan, low kick, ss_cold) no output railed: the output common modes rose by 0.76 V and were back within 20 mV after 18 clocks, the loop never overloaded, and the worst error 64 clocks after the kick was 11.9 mV, against 42.0 mV before on the schematic OTA.
+A 1 pF capacitor on the shared CMREF instead did not stop the latch.
+In the start-up bench with the extracted OTA (``signoff sim`` at tt, ss_cold and ff_hot, no mismatch samples) the worst slow-scan error is now 15.2 mV at tt, 15.6 mV at ss_cold and 18.1 mV at ff_hot, so startup_slow is met and has left the pending list.
+The worst fast-scan error moved from 35.2, 31.7 and 32.7 mV to 29.4, 26.5 and 39.4 mV; the case behind the 39.4 mV at ff_hot was not examined.
+The loop bench at ff, 85 C and 3.0 V, which had stopped in its supply ramp, ran through with this OTA (Crossing runs); whether the latch played a part in that stop was not studied.
 
 Stops at regenerative events
 ----------------------------

@@ -9,10 +9,10 @@ set ota_devices {
     m2  p tail  IREF  VDD   VDD  16   2   8
     m3  p xp    INP   tail  tail 32   1.5 4
     m4  p xn    INN   tail  tail 32   1.5 4
-    m5a n xp    CMREF VSS   VSS  7.8  6.5 6
-    m5b n xp    CMREF VSS   VSS  7.8  6.5 6
-    m6a n xn    CMREF VSS   VSS  7.8  6.5 6
-    m6b n xn    CMREF VSS   VSS  7.8  6.5 6
+    m5a n xp    vbn   VSS   VSS  7.8  6.5 6
+    m5b n xp    vbn   VSS   VSS  7.8  6.5 6
+    m6a n xn    vbn   VSS   VSS  7.8  6.5 6
+    m6b n xn    vbn   VSS   VSS  7.8  6.5 6
     m7  p gp    pd    VDD   VDD  4    2   2
     m8  p gn    pd    VDD   VDD  4    2   2
     m9  n gp    vbn2  xp    VSS  2    2   1
@@ -29,14 +29,16 @@ set ota_devices {
     m20 p vbp1  vbp1  VDD   VDD  1.8  2   1
     m21 p vbp2  vbp2  vbp1  VDD  2    2   1
     m22 n vbp2  vbn1  VSS   VSS  0.8  2   1
-    m23 p CMREF IREF  VDD   VDD  1    2   1
-    m24 n CMREF CMREF VSS   VSS  1.3  6.5 1
+    m23 p vbn   IREF  VDD   VDD  1    2   1
+    m24 n vbn   vbn   VSS   VSS  1.3  6.5 1
     m25 n pd    CMC   VSS   VSS  2.6  6.5 2
     m26 p pd    pd    VDD   VDD  2    2   1
     m27 n OUTP  VDD   zp    VSS  0.7  2   1
     m28 p zp    VSS   OUTP  VDD  1.9  2   1
     m29 n OUTN  VDD   zn    VSS  0.7  2   1
     m30 p zn    VSS   OUTN  VDD  1.9  2   1
+    m31 p CMREF IREF  VDD   VDD  1    2   1
+    m32 n CMREF CMREF VSS   VSS  1.3  6.5 1
 }
 # name top bottom side (um)
 set ota_caps {
@@ -47,11 +49,11 @@ set ota_caps {
 }
 # rows bottom first, the p half left of the bar and the n half mirrored right of it
 set ota_rows {
-    {m5a m24 | m18 m6a}
-    {m5b m19 m22 | m25 m6b}
+    {m5a m24 | m32 m6a}
+    {m5b m19 m22 m18 | m25 m6b}
     {m9 m15 m27 | m29 m16 m10}
     {m11 m13 m28 m7 m20 | m26 m21 m8 m30 m14 m12}
-    {m3 m1 m17 m23 | m2 m4}
+    {m3 m1 m17 m23 m31 | m2 m4}
     {c1 c3 | c4 c2}
 }
 set ota_ports {VDD VSS INP INN OUTP OUTN CMC CMREF IREF}

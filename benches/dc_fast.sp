@@ -2,19 +2,19 @@ dc_fast: modulator at 2.048 MHz, +0.25 FS then -0.5 FS
 .param period=488.28125n
 * the loop settles within a few clocks of an input step, so judged windows begin 16 clocks after it
 * and 208 clocks per input still judge all 64 decimation phases
-.param tramp=5u lead=32 hold=208 wait=16
-.param tchange={tramp + (lead + hold) * period + 0.75 * period}
-.param tstop={tramp + (lead + 2 * hold + 3) * period}
+.param tstart=5u lead=32 hold=208 wait=16
+.param tchange={tstart + (lead + hold) * period + 0.75 * period}
+.param tstop={tstart + (lead + 2 * hold + 3) * period}
 .param upos=0.25 uneg=-0.5
-.csparam p_vdd={vdd} p_vddd={vddd} p_tstop={tstop} p_tpos={tramp + lead * period} p_tneg={tchange}
-.csparam p_upos={upos} p_uneg={uneg} p_period={period} p_tramp={tramp} p_wait={wait}
+.csparam p_vdd={vdd} p_vddd={vddd} p_tstop={tstop} p_tpos={tstart + lead * period} p_tneg={tchange}
+.csparam p_upos={upos} p_uneg={uneg} p_period={period} p_tstart={tstart} p_wait={wait}
 
 .include $ROOT/benches/dsm_fixture.sp
 
-vclk clk_src 0 pulse(0 {vdd} {tramp + 0.25 * period} 2n 2n {0.5 * period - 2n} {period})
+vclk clk_src 0 pulse(0 {vdd} {tstart + 0.25 * period} 2n 2n {0.5 * period - 2n} {period})
 vmode mode_src 0 {vdd}
-vinp inp_src 0 pwl(0 0 {tramp} {vcm + 0.75 * upos} {tchange} {vcm + 0.75 * upos} {tchange + 2n} {vcm + 0.75 * uneg})
-vinn inn_src 0 pwl(0 0 {tramp} {vcm - 0.75 * upos} {tchange} {vcm - 0.75 * upos} {tchange + 2n} {vcm - 0.75 * uneg})
+vinp inp_src 0 pwl(0 0 {tstart} {vcm + 0.75 * upos} {tchange} {vcm + 0.75 * upos} {tchange + 2n} {vcm + 0.75 * uneg})
+vinn inn_src 0 pwl(0 0 {tstart} {vcm - 0.75 * upos} {tchange} {vcm - 0.75 * upos} {tchange + 2n} {vcm - 0.75 * uneg})
 
 .save v(clkd) v(dout) i(vdd) i(vddd)
 .tran {period / 400} {tstop} 0 {period / 40} uic

@@ -2,23 +2,22 @@ dc_slow: modulator at 250 kHz, +0.25 FS then -0.5 FS
 .param period=4u
 * the loop settles within a few clocks of an input step, so judged windows begin 16 clocks after it
 * and 208 clocks per input still judge all 64 decimation phases
-.param tramp=5u lead=32 hold=208 wait=16
-.param tchange={tramp + (lead + hold) * period + 0.75 * period}
-.param tstop={tramp + (lead + 2 * hold + 3) * period}
+.param tstart=5u lead=32 hold=208 wait=16
+.param tchange={tstart + (lead + hold) * period + 0.75 * period}
+.param tstop={tstart + (lead + 2 * hold + 3) * period}
 .param upos=0.25 uneg=-0.5 fastbias=0
-.csparam p_vdd={vdd} p_vddd={vddd} p_tstop={tstop} p_tpos={tramp + lead * period} p_tneg={tchange}
-.csparam p_upos={upos} p_uneg={uneg} p_period={period} p_tramp={tramp} p_wait={wait}
+.csparam p_vdd={vdd} p_vddd={vddd} p_tstop={tstop} p_tpos={tstart + lead * period} p_tneg={tchange}
+.csparam p_upos={upos} p_uneg={uneg} p_period={period} p_tstart={tstart} p_wait={wait}
 
 .include $ROOT/benches/dsm_fixture.sp
 
-vclk clk_src 0 pulse(0 {vdd} {tramp + 0.25 * period} 2n 2n {0.5 * period - 2n} {period})
+vclk clk_src 0 pulse(0 {vdd} {tstart + 0.25 * period} 2n 2n {0.5 * period - 2n} {period})
 vmode mode_src 0 {fastbias * vdd}
-vinp inp_src 0 pwl(0 0 {tramp} {vcm + 0.75 * upos} {tchange} {vcm + 0.75 * upos} {tchange + 2n} {vcm + 0.75 * uneg})
-vinn inn_src 0 pwl(0 0 {tramp} {vcm - 0.75 * upos} {tchange} {vcm - 0.75 * upos} {tchange + 2n} {vcm - 0.75 * uneg})
+vinp inp_src 0 pwl(0 0 {tstart} {vcm + 0.75 * upos} {tchange} {vcm + 0.75 * upos} {tchange + 2n} {vcm + 0.75 * uneg})
+vinn inn_src 0 pwl(0 0 {tstart} {vcm - 0.75 * upos} {tchange} {vcm - 0.75 * upos} {tchange + 2n} {vcm - 0.75 * uneg})
 
 .save v(clkd) v(dout) i(vdd) i(vddd)
-* steps of at most 25 ns: with 100 ns steps some mismatch samples stopped in the supply ramp
-* near VDD = 0.55 V, where every latch and gate starts to gain at once
+* steps of at most 25 ns, since with 100 ns mismatch sample 4 at tt stopped on a clock edge 170 us in
 .tran {period / 400} {tstop} 0 {period / 160} uic
 
 .control
@@ -41,8 +40,8 @@ echo power_to = $&p_tstop >> params.txt
 
 * the same modulator held at fast-scan bias for 32 clocks, power from the last 16
 * the times go to params.txt before the second run, whose plot hides this one's vectors
-let t32 = p_tramp + 32 * p_period
-let t16 = p_tramp + 16 * p_period
+let t32 = p_tstart + 32 * p_period
+let t16 = p_tstart + 16 * p_period
 let tstep = p_period / 400
 let tmax = p_period / 160
 echo fastbias_from = $&t16 >> params.txt

@@ -6,9 +6,12 @@
 .include $ROOT/spice/int2.sp
 .include $ROOT/spice/dsm.sp
 
-* supplies ramp up in tramp, which the deck defines
-vdd vdd 0 pwl(0 0 {tramp} {vdd})
-vddd vddd 0 pwl(0 0 {tramp} {vddd})
+* supplies at full value from the start, with the comparator's sr latch set to d = 0
+* Runs that ramped the supply stopped now and then near VDD = 0.6 to 0.8 V, where the latches resolve
+* from a balanced state in weak inversion. The start-up bench keeps the ramp.
+vdd vdd 0 {vdd}
+vddd vddd 0 {vddd}
+.ic v(xdut.d)=0 v(xdut.db)={vdd}
 
 * references and common mode through 100 ohm, following the supply
 bvcm vcm_src 0 v = v(vdd) * {vcm / vdd}

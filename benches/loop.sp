@@ -1,13 +1,13 @@
 loop: integrator increments of the whole modulator at +0.25 FS in each mode
-.param tramp=5u period=488.28125n fastbias=1
+.param tstart=5u period=488.28125n fastbias=1
 .param vref=1.5 u=0.25
-.csparam p_tramp={tramp} p_vdd={vdd} p_vref={vref}
+.csparam p_tstart={tstart} p_vdd={vdd} p_vref={vref}
 .include $ROOT/benches/dsm_fixture.sp
 
-vclk clk_src 0 pulse(0 {vdd} {tramp + 0.25 * period} 2n 2n {0.5 * period - 2n} {period})
+vclk clk_src 0 pulse(0 {vdd} {tstart + 0.25 * period} 2n 2n {0.5 * period - 2n} {period})
 vmode mode_src 0 {fastbias * vdd}
-vinp inp_src 0 pwl(0 0 {tramp} {vcm + 0.5 * vref * u})
-vinn inn_src 0 pwl(0 0 {tramp} {vcm - 0.5 * vref * u})
+vinp inp_src 0 pwl(0 0 {tstart} {vcm + 0.5 * vref * u})
+vinn inn_src 0 pwl(0 0 {tstart} {vcm - 0.5 * vref * u})
 .save v(clk) v(inp) v(inn) v(xdut.x1p) v(xdut.x1n) v(xdut.x2p) v(xdut.x2n) v(xdut.d)
 
 .control
@@ -30,7 +30,7 @@ foreach mode 1 0
   alterparam period = $per
   alterparam fastbias = $mode
   reset
-  let tstop = p_tramp + ($lead + $clocks + 0.25) * $per
+  let tstop = p_tstart + ($lead + $clocks + 0.25) * $per
   let tstep = $per / 400
   let tmax = $per / $steps
   tran $&tstep $&tstop 0 $&tmax uic
@@ -54,7 +54,7 @@ foreach mode 1 0
   echo "time clk x1 x2 u v" > loop_{$name}.txt
   let k = 0
   while k le 2 * $clocks
-    let t = p_tramp + ($lead + 0.25 + k / 2) * $per - 2e-9
+    let t = p_tstart + ($lead + 0.25 + k / 2) * $per - 2e-9
     if t gt reached
       break
     end

@@ -1,6 +1,6 @@
 toggle: modulator at +0.25 FS, fast-scan 128 clocks, slow-scan 320, fast-scan 320
-.param tramp=5u tfast=488.28125n tslow=4u
-.param t1={tramp + 0.25 * tfast + 128 * tfast}
+.param tstart=5u tfast=488.28125n tslow=4u
+.param t1={tstart + 0.25 * tfast + 128 * tfast}
 .param t2={t1 + 320 * tslow}
 .param tstop={t2 + 323 * tfast}
 .param u=0.25
@@ -10,14 +10,14 @@ toggle: modulator at +0.25 FS, fast-scan 128 clocks, slow-scan 320, fast-scan 32
 
 * the clock slows at the first rising edge after mode falls, and speeds up before mode rises
 * three counted pulse trains in series make one clock with no kink in its source
-vfast1 clk_a 0 pulse(0 {vdd} {tramp + 0.25 * tfast} 2n 2n {0.5 * tfast - 2n} {tfast} 128)
+vfast1 clk_a 0 pulse(0 {vdd} {tstart + 0.25 * tfast} 2n 2n {0.5 * tfast - 2n} {tfast} 128)
 vslow clk_b clk_a pulse(0 {vdd} {t1} 2n 2n {0.5 * tslow - 2n} {tslow} 320)
 vfast2 clk_src clk_b pulse(0 {vdd} {t2} 2n 2n {0.5 * tfast - 2n} {tfast})
 
 * mode edges in the middle of phase 2
 vmode mode_src 0 pwl(0 {vdd} {t1 - 0.25 * tfast} {vdd} {t1 - 0.25 * tfast + 2n} 0 {t2 + 0.75 * tfast} 0 {t2 + 0.75 * tfast + 2n} {vdd})
-vinp inp_src 0 pwl(0 0 {tramp} {vcm + 0.75 * u})
-vinn inn_src 0 pwl(0 0 {tramp} {vcm - 0.75 * u})
+vinp inp_src 0 pwl(0 0 {tstart} {vcm + 0.75 * u})
+vinn inn_src 0 pwl(0 0 {tstart} {vcm - 0.75 * u})
 
 .save v(clkd) v(dout) v(mode)
 .tran {tfast / 400} {tstop} 0 {tfast / 20} uic

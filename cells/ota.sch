@@ -39,7 +39,7 @@ T {miller to the nmos gate, sets gbw, top plate on xp} 2560 1120 0 0 0.2 0.2 {}
 T {miller to the pmos gate, top plate on gp} 60 1420 0 0 0.2 0.2 {}
 T {miller to the pmos gate, top plate on gp} 560 1420 0 0 0.2 0.2 {}
 T {copy of m23 for the cmfb reference alone} 1060 1420 0 0 0.2 0.2 {}
-T {cmref diode: the cmfb shares charge here, never on vbn} 1560 1420 0 0 0.2 0.2 {}
+T {cmref diode, takes the cmfb charge sharing off vbn} 1560 1420 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 0 0 0 {name=M1 l=2u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 1 {name=l1 lab=VDD}
 C {lab_pin.sym} -20 0 0 0 {name=l2 lab=IREF}

@@ -142,7 +142,7 @@ R14 to R18 come from reading the netlists and waveforms of the first built modul
      - Power-up passed through latch resolution on kinked bench sources.
      - Slow-scan mismatch samples at tt stopped 0.8 to 1.1 µs into the supply ramp, near VDD = 0.55 V.
      - serious
-     - Smooth bench sources (a tanh bias sink, counted pulse trains for the toggle clock), and a slow-scan step limit of 25 ns. A preference capacitor on the comparator's SR latch only moved the stop to another sample (*Design failures*).
+     - Smooth bench sources (a tanh bias sink, counted pulse trains for the toggle clock), and a slow-scan step limit of 25 ns. A preference capacitor on the comparator's SR latch only moved the stop to another sample (*Design failures*). The dc, toggle, loop and timing benches start at full supply with the SR latch set, and the start-up bench keeps the ramp.
      - The dc_slow runs at every corner and sample, whose supply ramps now reach their ends, and the start-up bench, which keeps the ramp. Stops later in a run came from regenerative events and from a netlist whose line order changed with every build (*Design failures*, Stops at regenerative events). In the whole sign-off run of commit 11c266a every run reached its end, and eight of its runs repeated on the final build gave the same figures.
    * - R17
      - The CPU budget did not close.

@@ -73,6 +73,14 @@ A 14 fF capacitor on DB as a power-up preference of the comparator's SR latch ca
 The slow-scan benches now limit the step to 25 ns (a 160th of the period).
 The supply ramp and seven clocks of dc_slow then ran to their ends at tt with all four mismatch samples and at ss_cold and ff_hot, at 22% more time points.
 
+The ramp stops came back with the OTA of the third start-up attempt (Common-mode latch after the low kick): in the sign-off run of commit be2b525, mismatch sample 4 of dc_slow at tt stopped 1.196 us into the ramp, at VDD = 0.79 V, with the 25 ns limit.
+Its waveforms up to the stop show the comparator's SR latch resolving (D at 0.48 V and rising at 2 V/us) while the DAC select gates and the bias cascode node follow it, a slow event at which Newton failed at every step size.
+The extra Newton iterations allowed by ``itl4`` changed nothing, since ngspice already allows at least 100.
+A stop at a slow event at low supply is consistent with the restart from the last iterate described under *Stops at regenerative events*, and each change to the circuit only moved it.
+The dc, toggle, loop, timing and operating-point benches therefore start at full supply with the SR latch set (D = 0, DB = VDD) and start the clock after 5 us, which the architecture's plan allows for these benches, while the start-up bench keeps the ramp, since the ramp is what it judges.
+Sample 4 started that way ran its first 10 slow-scan clocks without trouble; with a 100 ns step limit it stopped on a clock edge 170 us in, so the slow-scan limit stays at 25 ns.
+The design review's ramp case, mismatch samples 2 and 4 of dc_slow at tt through the ramp, stays listed here: in that run of be2b525 sample 2 passed the ramp and sample 4 stopped in it.
+
 Fast-bias power window
 ----------------------
 
@@ -161,7 +169,8 @@ It costs one more branch of half the reference current in each OTA.
 On the same debug deck (schematic OTA, slow-scan, low kick, ss_cold) no output railed: the output common modes rose by 0.76 V and were back within 20 mV after 18 clocks, the loop never overloaded, and the worst error 64 clocks after the kick was 11.9 mV, against 42.0 mV before on the schematic OTA.
 A 1 pF capacitor on the shared CMREF instead did not stop the latch.
 In the start-up bench with the extracted OTA (``signoff sim`` at tt, ss_cold and ff_hot, no mismatch samples) the worst slow-scan error is now 15.2 mV at tt, 15.6 mV at ss_cold and 18.1 mV at ff_hot, so startup_slow is met and has left the pending list.
-The worst fast-scan error moved from 35.2, 31.7 and 32.7 mV to 29.4, 26.5 and 39.4 mV; the case behind the 39.4 mV at ff_hot was not examined.
+The worst fast-scan error moved from 35.2, 31.7 and 32.7 mV to 29.4, 26.5 and 39.4 mV.
+The 39.4 mV at ff_hot comes from the brown-out case, read from the run's measurements: 64 clocks after the supply's return integrator 1 still sat at -0.42 V differential, where the other cases show the idle pattern's +-0.3 V with errors of 14 to 17 mV, so the loop may still be settling from the brown-out there; that was not studied further.
 The loop bench at ff, 85 C and 3.0 V, which had stopped in its supply ramp, ran through with this OTA (Crossing runs); whether the latch played a part in that stop was not studied.
 
 Stops at regenerative events

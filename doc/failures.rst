@@ -207,6 +207,16 @@ What remains is that each build now simulates the same netlist (above), so a run
 The comparator's long balance in the first clock is a start-up event only, since x2 reaches its common mode within a few clocks.
 In the whole sign-off run of commit 11c266a (sorted OTA netlist, before Magic ran with randomisation off; its decks also held the in-deck repeat, which no run triggered) none of the 29 runs of its spec check stopped, and eight of them (toggle and start-up at three corners, dc_fast and dc_slow at tt), rerun on the final build, gave the same figures to the printed digit, while the crossing run of the loop bench at ff, 85 C and 3.0 V still stopped 0.99 us into its supply ramp (Crossing runs).
 
+The sign-off run of commit be2b525 (the OTA of the third start-up attempt) stopped dc_fast at tt at 188.716 us, in clock 376 of 451, and a copy of its deck stopped at the same instant.
+Its waveforms show nothing fast there: the stop falls 0.5 ns into the 2 ns rise of the clock source, after steps of 12.2 ns and then 0.16 and 0.32 ns at the edge's breakpoint, while only the clock generator's input inverter has begun to move and every other node is at rest (D at VDD, the phases at their rails, x2 at 1.57 and 1.73 V).
+A Newton failure at so quiet a point, with every smaller step failing after it, again fits the restart from the last iterate, and no node or device of the design is at fault there.
+The same run of commit 4adbd9b, whose benches start at full supply, stopped dc_fast at ss_cold at 45.650 us in the same way: 0.5 ns into the rise of clock 83, after steps of 12.2 ns and then 0.17 and 0.34 ns.
+As a diagnostic only, that deck was run with a clock source that has no breakpoints (a tanh of a sine with the same edges).
+It stopped at 5.606 us, before the second rising edge, after seven steps of 12.2 ns at the step limit, where no node moved faster than 0.2 V/us.
+With ngspice's debug output on (``set ngdebug``), every retry of that copy reports node vcm as NaN.
+A NaN enters the solution on an ordinary step of a quiet circuit, and since OSDI devices restart from the last iterate, no smaller step can clear it; vcm is named only because it is the first node checked.
+A single sg13_hv NMOS and PMOS at zero and near-zero bias at ss, 0 C gave finite currents, and which device's evaluation yields the NaN was not found.
+
 The held operating points of the AC and noise benches had the same kind of fragility.
 At ss_cold in slow-scan mode the noise bench's held state failed gmin and source stepping and fell back to a transient operating point 0.75 V off the settled common mode, so no figure was printed. CI's ota1 run at tt printed no fast-scan figure although the run here did, and its log is not at hand, so whether its held state or its settling transient failed is not known.
 Each held operating point now allows 3000 Newton iterations instead of ngspice's default of 100.

@@ -1,7 +1,7 @@
 Timing record
 =============
 
-The timing bench (``benches/timing.sp``) runs 32 clocks of the whole modulator in each mode at the typical corner, after a 5 us supply ramp, and prints the CPU seconds and the time points per clock.
+The timing bench (``benches/timing.sp``) runs 32 clocks of the whole modulator in each mode at the typical corner, after 5 us at full supply, and prints the CPU seconds and the time points per clock.
 ``make timing`` runs it through the sign-off tool.
 Every run below used ngspice 45 on one thread, with ``method=gear chgtol=1e-15 rshunt=1e11 vntol=1e-5 abstol=1e-12 reltol=1e-3`` and a step limit of a fortieth of the period in fast-scan mode and a 160th in slow-scan mode.
 

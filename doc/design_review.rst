@@ -137,19 +137,19 @@ R14 to R18 come from reading the netlists and waveforms of the first built modul
      - Every whole-modulator run stopped with "timestep too small" before its judged windows. The default chgtol ignored the charge of most nodes, and the trapezoidal rule left the femtosecond internal nodes of the MOS models ringing.
      - serious
      - ``method=gear chgtol=1e-15 rshunt=1e11 vntol=1e-5 abstol=1e-12 reltol=1e-3`` at the default trtol, in the configuration's SPICE options.
-     - Every whole-modulator run of the sign-off at every corner and sample reaching its end.
+     - Every whole-modulator run of the sign-off at every corner and sample reaching its end. In the sign-off run of commit 4adbd9b 18 of the 20 reached their ends, while dc_fast at ss_cold and toggle at tt stopped when a NaN entered ngspice's solution on an ordinary step (*Design failures*, Stops at regenerative events), and the three rows they feed are pending.
    * - R16
      - Power-up passed through latch resolution on kinked bench sources.
      - Slow-scan mismatch samples at tt stopped 0.8 to 1.1 µs into the supply ramp, near VDD = 0.55 V.
      - serious
      - Smooth bench sources (a tanh bias sink, counted pulse trains for the toggle clock), and a slow-scan step limit of 25 ns. A preference capacitor on the comparator's SR latch only moved the stop to another sample (*Design failures*). The dc, toggle, loop and timing benches start at full supply with the SR latch set, and the start-up bench keeps the ramp.
-     - The dc_slow runs at every corner and sample, whose supply ramps now reach their ends, and the start-up bench, which keeps the ramp. Stops later in a run came from regenerative events and from a netlist whose line order changed with every build (*Design failures*, Stops at regenerative events). In the whole sign-off run of commit 11c266a every run reached its end, and eight of its runs repeated on the final build gave the same figures.
+     - The dc_slow runs at every corner and sample, whose supply ramps now reach their ends, and the start-up bench, which keeps the ramp. Stops later in a run came from regenerative events and from a netlist whose line order changed with every build (*Design failures*, Stops at regenerative events). The dc, toggle, loop and timing benches no longer pass through a ramp, and in the sign-off run of commit 4adbd9b no run stopped before its first clock.
    * - R17
      - The CPU budget did not close.
      - The benches as first built needed about 16,000 clocks at 3.8 s each, two hours on 8 cores.
      - serious
      - Fewer events per clock edge (R18), judged windows from 16 clocks after each input step as the measured step response allows, the extracted OTA's fingers merged back into one device each, and the timing record.
-     - *Timing record*: 2.9 to 3.9 s per clock in the sign-off run and 96 minutes for the whole CI on 8 cores, within the 120-minute limit and above the 30-minute aim.
+     - *Timing record*: 89 minutes for the whole CI of commit 4adbd9b on 8 cores, within the 120-minute limit and far above the 30-minute aim.
    * - R18
      - The clock generator drove floating nodes far beyond the rails.
      - Its NOR stacks of long-channel PMOS and its long-channel delay inverters swung internal nodes from -4.8 V to +4.0 V at tt, and the ff_hot dc_fast run stopped on such an edge.

@@ -203,7 +203,7 @@ With the truncation-error factor trtol at 1 instead of 7 the two stopping copies
 A repeat of a stopped run inside its deck, from the start with a step limit 10% shorter, ran that copy through in plain ngspice.
 The sign-off voids every run whose log holds an ngspice error, a repeated one included, so such a repeat cannot rescue a figure and costs CI the time of a second run.
 It was tried in every whole-modulator deck and taken out again, and no tolerance was changed.
-What remains is that each build now simulates the same netlist (above), so a run that stops here stops in the same way in CI as long as CI's machine rounds as this one does, and a run that stops goes on the pending list with this record. None is there now.
+What remains is that each build now simulates the same netlist (above), so a run that stops here stops in the same way in CI as long as CI's machine rounds as this one does, and a run that stops goes on the pending list with this record.
 The comparator's long balance in the first clock is a start-up event only, since x2 reaches its common mode within a few clocks.
 In the whole sign-off run of commit 11c266a (sorted OTA netlist, before Magic ran with randomisation off; its decks also held the in-deck repeat, which no run triggered) none of the 29 runs of its spec check stopped, and eight of them (toggle and start-up at three corners, dc_fast and dc_slow at tt), rerun on the final build, gave the same figures to the printed digit, while the crossing run of the loop bench at ff, 85 C and 3.0 V still stopped 0.99 us into its supply ramp (Crossing runs).
 
@@ -216,6 +216,11 @@ It stopped at 5.606 us, before the second rising edge, after seven steps of 12.2
 With ngspice's debug output on (``set ngdebug``), every retry of that copy reports node vcm as NaN.
 A NaN enters the solution on an ordinary step of a quiet circuit, and since OSDI devices restart from the last iterate, no smaller step can clear it; vcm is named only because it is the first node checked.
 A single sg13_hv NMOS and PMOS at zero and near-zero bias at ss, 0 C gave finite currents, and which device's evaluation yields the NaN was not found.
+In that run the toggle run at tt stopped too, at 303.6 us in its slow-scan section, and the three rows these two runs feed (dc_fast, toggle_to_slow, toggle_to_fast) are on the pending list; the other 18 whole-modulator runs reached their ends.
+A copy of the toggle deck stopped at the same instant, and with the debug output on it reported the same NaN.
+Its stop has the signature of the dc_fast stops: 0.5 ns into the rise of the clock source (slow-scan clock 59), after steps at the limit, one step to the edge's breakpoint and then steps of 0.16 and 0.32 ns.
+In all three, CLKD stood 30 to 50 mV above VDDD at that instant and was still rising with the clock, which fits coupling through the output buffer's gate-drain capacitance before its NMOS turns on, while only the clock generator's input inverter had begun to move.
+Whether a device there yields the NaN was not established; an ngspice built to report the first device that returns a NaN would settle it.
 
 The held operating points of the AC and noise benches had the same kind of fragility.
 At ss_cold in slow-scan mode the noise bench's held state failed gmin and source stepping and fell back to a transient operating point 0.75 V off the settled common mode, so no figure was printed. CI's ota1 run at tt printed no fast-scan figure although the run here did, and its log is not at hand, so whether its held state or its settling transient failed is not known.

@@ -74,8 +74,8 @@ The dc benches judge every window from 16 clocks after each input step, since in
 Time of each bench in the sign-off run
 --------------------------------------
 
-The table gives the wall seconds of each ngspice run in the whole sign-off run of commit 11c266a (``.ci/run`` in a fresh clone with an empty HOME, 8 cores), read from the times of each run's command and log files.
-Eight or more runs shared the 8 cores throughout, and for most of the run one to three simulations of the start-up study and the goals check ran beside them, so a run's wall seconds are close to, and somewhat above, its CPU seconds.
+The table gives the wall seconds of each ngspice run in the whole sign-off run of commit 4adbd9b (``.ci/run`` in a fresh clone with an empty HOME, 8 cores), read from the times of each run's command and log files while the run was going.
+Eight runs shared the 8 cores throughout, and one or two diagnostic simulations ran beside them for part of the time, so a run's wall seconds are close to, and somewhat above, its CPU seconds.
 
 .. list-table::
    :header-rows: 1
@@ -83,37 +83,29 @@ Eight or more runs shared the 8 cores throughout, and for most of the run one to
    * - bench
      - runs
      - seconds per run
-     - seconds per clock
    * - dc_fast
      - 7
-     - 1444 to 1494
-     - 3.2 to 3.3
+     - up to 1239, ss_cold stopped after 227
    * - dc_slow
      - 7
-     - 1762 to 1860
-     - 3.7 to 3.9, fast-bias run included
+     - 1446 to 1517, fast-bias run included
    * - toggle
      - 3
-     - 2240 to 2327
-     - 2.9 to 3.0
+     - tt stopped after 525; ss_cold and ff_hot started 40 minutes before the spec check ended, and their exact times were not read
    * - startup
      - 3
-     - 1702 to 1863
-     - 3.2 to 3.5
+     - 1512 to 1581
    * - ota1
      - 3
-     - 160 to 185
-     - settling transients and AC of both phases and modes
+     - 127 to 256
    * - ota2
      - 3
-     - 81 to 92
-     - same
+     - 68 to 71
    * - noise
      - 3
-     - 46 to 58
-     - settling transients and noise of both modes
+     - 39 to 49
 
-The runs add up to about 36,000 seconds.
-The whole CI took 96 minutes of wall time, of which the modulator's spec check took 5587 s, against 92 minutes in the sign-off run of the previous landing (with a few debugging runs beside it) and 76 minutes in CI itself.
-The test command now also runs ``make goals`` (the loop bench at tt and the clock generator at three corners), about 5 minutes before the sign-off starts.
-The 14 dc runs carry most of the CPU time and the toggle runs are the longest single runs (771 clocks), so those two benches hold CI far above the 30-minute aim of the specification, and on a 2-core machine the same CI would exceed the 120-minute limit.
+The dc runs took 15 to 18% and the start-up runs 7 to 15% less time than in the run of commit 11c266a. The start-up bench did not change, so part of that comes from the lighter load beside them, and the rest of the dc runs' gain was not separated from their new start at full supply.
+The whole CI took 89 minutes of wall time, of which the modulator's spec check took 4893 s.
+The sign-off starts the three toggle runs, the longest single runs, only after the dc runs, so the last 40 minutes of the spec check carry little more than them and the planted fault's ota1 run.
+The 14 dc runs carry most of the CPU time and the toggle runs set the tail, so those two benches hold CI far above the 30-minute aim of the specification, and on a 2-core machine the same CI would exceed the 120-minute limit.

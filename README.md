@@ -13,7 +13,7 @@ Both integrators are bottom-plate sampled with Cs/Ci = 0.2 in cap_cmim (Cs1 = 1 
 
 ## Results
 
-The figures below come from one whole sign-off run (`.ci/run` in a fresh clone of commit 4adbd9b of this tree with an empty HOME, 8 cores, 89 minutes of wall time, with one or two diagnostic simulations beside it for part of the time). The commit after it changed only the pending list and the documents, so `.ci/run` was not repeated on it. Every transistor figure is a simulation of the schematic netlists, with the drawn OTA, CMFB and transmission gates simulated from their capacitance-only extractions. Two of that run's 20 whole-modulator runs stopped with "timestep too small" when a NaN entered ngspice's solution on an ordinary step (Design failures, Stops at regenerative events): dc_fast at ss_cold and toggle at tt. Their rows are on the pending list, so the run ends `SIGNOFF FAIL` on those three rows and the tree as landed is expected to end `SIGNOFF OPEN`.
+The figures below come from one whole sign-off run (`.ci/run` in a fresh clone of commit 4adbd9b of this tree with an empty HOME, 8 cores, 89 minutes of wall time, with one or two diagnostic simulations beside it for part of the time). The commits after it changed only the pending list and the documents. `.ci/run` on the pending-list commit (8b2ae9e) reproduced the dc_fast stop at ss_cold and the toggle stop at tt at the same instants, and its end was not seen before this tree was handed over. Every transistor figure is a simulation of the schematic netlists, with the drawn OTA, CMFB and transmission gates simulated from their capacitance-only extractions. Two of that run's 20 whole-modulator runs stopped with "timestep too small" when a NaN entered ngspice's solution on an ordinary step (Design failures, Stops at regenerative events): dc_fast at ss_cold and toggle at tt. Their rows are on the pending list, so the run ends `SIGNOFF FAIL` on those three rows and the tree as landed is expected to end `SIGNOFF OPEN`.
 
 | row | limit | tt | ss_cold | ff_hot | bench |
 |---|---|---|---|---|---|

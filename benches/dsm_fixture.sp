@@ -7,8 +7,8 @@
 .include $ROOT/spice/dsm.sp
 
 * supplies at full value from the start, with the comparator's sr latch set to d = 0
-* Runs that ramped the supply stopped now and then near VDD = 0.6 to 0.8 V, where the latches resolve
-* from a balanced state in weak inversion. The start-up bench keeps the ramp.
+* runs that ramped the supply stopped now and then near vdd = 0.55 to 0.8 v, where the latches resolve
+* from a balanced state in weak inversion; the start-up bench keeps the ramp
 vdd vdd 0 {vdd}
 vddd vddd 0 {vddd}
 .ic v(xdut.d)=0 v(xdut.db)={vdd}

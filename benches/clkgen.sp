@@ -8,9 +8,11 @@ clkgen: non-overlap, early lead, rail excursion and supply current at both clock
 
 vdd vdd 0 pwl(0 0 {tramp} {vdd})
 
+.include $ROOT/benches/clocktrain.sp
+
 * clock pad driver, fast clocks and then slow ones, the rate changing at a rising edge
-vclkfast clk_fast 0 pulse(0 {vdd} {tfast} 2n 2n {0.5 * fast - 2n} {fast} {nfast})
-vclkslow clk_src clk_fast pulse(0 {vdd} {tslow} 2n 2n {0.5 * slow - 2n} {slow} {nslow})
+xclkfast clk_fast 0 clocktrain td={tfast} per={fast} np={nfast} amp={vdd}
+xclkslow clk_src clk_fast clocktrain td={tslow} per={slow} np={nslow} amp={vdd}
 rclk clk_src clk 1k
 xwclk clk 0 cparasitic c=20f
 

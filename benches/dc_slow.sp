@@ -11,7 +11,7 @@ dc_slow: modulator at 250 kHz, +0.25 FS then -0.5 FS
 
 .include $ROOT/benches/dsm_fixture.sp
 
-vclk clk_src 0 pulse(0 {vdd} {tstart + 0.25 * period} 2n 2n {0.5 * period - 2n} {period})
+xclksrc clk_src 0 clocktrain td={tstart + 0.25 * period} per={period} amp={vdd}
 vmode mode_src 0 {fastbias * vdd}
 vinp inp_src 0 pwl(0 0 {tstart} {vcm + 0.75 * upos} {tchange} {vcm + 0.75 * upos} {tchange + 2n} {vcm + 0.75 * uneg})
 vinn inn_src 0 pwl(0 0 {tstart} {vcm - 0.75 * upos} {tchange} {vcm - 0.75 * upos} {tchange + 2n} {vcm - 0.75 * uneg})

@@ -5,6 +5,7 @@
 .include $ROOT/spice/int1.sp
 .include $ROOT/spice/int2.sp
 .include $ROOT/spice/dsm.sp
+.include $ROOT/benches/clocktrain.sp
 
 * supplies at full value from the start, with the comparator's sr latch set to d = 0
 * runs that ramped the supply stopped now and then near vdd = 0.55 to 0.8 v, where the latches resolve

@@ -2,7 +2,7 @@ ic_op: drain currents of both otas in each mode, averaged over the running modul
 .param tstart=5u period=488.28125n fastbias=1
 .include $ROOT/benches/dsm_fixture.sp
 
-vclk clk_src 0 pulse(0 {vdd} {tstart + 0.25 * period} 2n 2n {0.5 * period - 2n} {period})
+xclksrc clk_src 0 clocktrain td={tstart + 0.25 * period} per={period} amp={vdd}
 vmode mode_src 0 {fastbias * vdd}
 vinp inp_src 0 pwl(0 0 {tstart} {vcm + 0.75 * 0.25})
 vinn inn_src 0 pwl(0 0 {tstart} {vcm - 0.75 * 0.25})

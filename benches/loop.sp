@@ -4,7 +4,7 @@ loop: integrator increments of the whole modulator at +0.25 FS in each mode
 .csparam p_tstart={tstart} p_vdd={vdd} p_vref={vref}
 .include $ROOT/benches/dsm_fixture.sp
 
-vclk clk_src 0 pulse(0 {vdd} {tstart + 0.25 * period} 2n 2n {0.5 * period - 2n} {period})
+xclksrc clk_src 0 clocktrain td={tstart + 0.25 * period} per={period} amp={vdd}
 vmode mode_src 0 {fastbias * vdd}
 vinp inp_src 0 pwl(0 0 {tstart} {vcm + 0.5 * vref * u})
 vinn inn_src 0 pwl(0 0 {tstart} {vcm - 0.5 * vref * u})

@@ -5,6 +5,7 @@ startup: whole modulator from a supply ramp, from both wrong common-mode charges
 .include $ROOT/spice/int1.sp
 .include $ROOT/spice/int2.sp
 .include $ROOT/spice/dsm.sp
+.include $ROOT/benches/clocktrain.sp
 
 * supply ramp, brown-out to 1 V for 1 us at bo_time
 vdd vdd 0 pwl(0 0 {tramp} {vdd} {bo_time} {vdd} {bo_time + 1u} 1 {bo_time + 2u} 1 {bo_time + 3u} {vdd})
@@ -24,7 +25,7 @@ rinn vcm_src inn 1k
 bibias ibias 0 i = 1u * tanh(v(ibias) / 0.05)
 rbias ibias 0 1g
 
-vclk clk_src 0 pulse(0 {vdd} {tramp} 2n 2n {0.5 * period - 2n} {period})
+xclksrc clk_src 0 clocktrain td={tramp} per={period} amp={vdd}
 rclk clk_src clk 1k
 vmode mode_src 0 {mode_fast * vdd}
 rmode mode_src mode 1k

@@ -10,9 +10,9 @@ toggle: modulator at +0.25 FS, fast-scan 128 clocks, slow-scan 320, fast-scan 32
 
 * the clock slows at the first rising edge after mode falls, and speeds up before mode rises
 * three counted pulse trains in series make one clock with no kink in its source
-vfast1 clk_a 0 pulse(0 {vdd} {tstart + 0.25 * tfast} 2n 2n {0.5 * tfast - 2n} {tfast} 128)
-vslow clk_b clk_a pulse(0 {vdd} {t1} 2n 2n {0.5 * tslow - 2n} {tslow} 320)
-vfast2 clk_src clk_b pulse(0 {vdd} {t2} 2n 2n {0.5 * tfast - 2n} {tfast})
+xfast1 clk_a 0 clocktrain td={tstart + 0.25 * tfast} per={tfast} np=128 amp={vdd}
+xslow clk_b clk_a clocktrain td={t1} per={tslow} np=320 amp={vdd}
+xfast2 clk_src clk_b clocktrain td={t2} per={tfast} amp={vdd}
 
 * mode edges in the middle of phase 2
 vmode mode_src 0 pwl(0 {vdd} {t1 - 0.25 * tfast} {vdd} {t1 - 0.25 * tfast + 2n} 0 {t2 + 0.75 * tfast} 0 {t2 + 0.75 * tfast + 2n} {vdd})

@@ -14,8 +14,11 @@ xfast1 clk_a 0 clocktrain td={tstart + 0.25 * tfast} per={tfast} np=128 amp={vdd
 xslow clk_b clk_a clocktrain td={t1} per={tslow} np=320 amp={vdd}
 xfast2 clk_src clk_b clocktrain td={t2} per={tfast} amp={vdd}
 
-* mode edges in the middle of phase 2
-vmode mode_src 0 pwl(0 {vdd} {t1 - 0.25 * tfast} {vdd} {t1 - 0.25 * tfast + 2n} 0 {t2 + 0.75 * tfast} 0 {t2 + 0.75 * tfast + 2n} {vdd})
+* mode edges in the middle of phase 2, 2 ns long with a corner every 0.25 ns, as the clock's (clocktrain.sp),
+* since the bias block's mode inverters snap as the clock generator's input does
+.param tm1={t1 - 0.25 * tfast} tm2={t2 + 0.75 * tfast}
+vmode mode_src 0 pwl(0 {vdd} {tm1} {vdd} {tm1 + 0.25n} {0.875 * vdd} {tm1 + 0.5n} {0.75 * vdd} {tm1 + 0.75n} {0.625 * vdd} {tm1 + 1n} {0.5 * vdd} {tm1 + 1.25n} {0.375 * vdd} {tm1 + 1.5n} {0.25 * vdd} {tm1 + 1.75n} {0.125 * vdd} {tm1 + 2n} 0
++ {tm2} 0 {tm2 + 0.25n} {0.125 * vdd} {tm2 + 0.5n} {0.25 * vdd} {tm2 + 0.75n} {0.375 * vdd} {tm2 + 1n} {0.5 * vdd} {tm2 + 1.25n} {0.625 * vdd} {tm2 + 1.5n} {0.75 * vdd} {tm2 + 1.75n} {0.875 * vdd} {tm2 + 2n} {vdd})
 vinp inp_src 0 pwl(0 0 {tstart} {vcm + 0.75 * u})
 vinn inn_src 0 pwl(0 0 {tstart} {vcm - 0.75 * u})
 

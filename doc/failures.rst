@@ -226,3 +226,29 @@ The held operating points of the AC and noise benches had the same kind of fragi
 At ss_cold in slow-scan mode the noise bench's held state failed gmin and source stepping and fell back to a transient operating point 0.75 V off the settled common mode, so no figure was printed. CI's ota1 run at tt printed no fast-scan figure although the run here did, and its log is not at hand, so whether its held state or its settling transient failed is not known.
 Each held operating point now allows 3000 Newton iterations instead of ngspice's default of 100.
 With it the noise bench at ss_cold printed 24.4 uVrms in slow-scan mode.
+
+Newton restarted from a rejected step
+-------------------------------------
+
+The stops above were studied again with a diagnostic that is not part of the project: a small library loaded into ngspice ahead of the kit's OSDI models (``LD_PRELOAD``), which wraps each model's evaluation and prints every evaluation whose node voltages are beyond 50 V or not finite, with the instance name and time.
+It changes no result; the decks were exact copies of the sign-off run's decks of commit 4adbd9b.
+
+On the dc_fast deck at ss_cold, run to 46 us, it named the clock generator's input chain.
+Evaluations beyond 50 V came at 34.42 us and 35.40 us, from which Newton recovered, and at 45.650 us, where the run stopped.
+The sequence there: a step of 0.34 ns was accepted at 45.649925 us, 0.51 ns into the clock source's 2 ns rise; the next step, of 0.65 ns, converged in 11 iterations and was then rejected by the truncation-error test; ngspice retried at 45.650107 us, but started Newton from the rejected step's solution, where the pin CLK stood at 1.69 V instead of 0.99 V and the input inverters (M1 to M4) and the stack inverters after them (M8/M9, M16/M17) were in the middle of switching.
+From there the iterates of p1_set_stack went to 26 V, 780 V and 34 kV, with junctions far forward-biased, until the PSP model returned NaN; every later retry started from that NaN, so no smaller step could recover.
+The kit's PSP cards limit no junction or terminal voltage, and ngspice's own devices would have started the retry from their predicted values instead, so one step rejected from far past a fast switching point is enough.
+The earlier stops share the signature: each came 0.35 to 0.5 ns into a rising edge of the clock source, after steps of 0.16 to 0.34 ns from the edge's breakpoint.
+With only the 1 kohm source resistance and a few femtofarads of gate load, CLK follows the source's linear ramp, which has no curvature, so the truncation-error control let the step double until it crossed the input inverter's threshold in one step.
+On a copy of the toggle deck at tt, run to about 175 us, the same diagnostic counted 36 such excursions in the clock generator and 10 in the DAC selector, all recovered; the DAC selector's came on the first steps after a breakpoint of the clock source.
+
+The clock generator's own bench, lengthened to 100 fast and 30 slow clocks (75 s), reproduces the pattern at will once a 1 pF pad capacitance is put on CLK: 20 of the 30 slow clocks then had an excursion, each after a step of about 0.8 ns that converged with CLK near 1.65 V and was rejected, and was retried from there 0.46 ns earlier.
+On the dc_fast deck at ss_cold the same 1 pF had carried the whole run through without an excursion, but a pad capacitance is no cure: it rounds the edge, and the steps still grow across the threshold.
+
+The cure keeps the edge and bounds the step inside it.
+Every modulator bench (and the clock generator's) now makes its clock with a source of eight steps of VDD/8 in series, each rising and falling in 0.25 ns one after another (``benches/clocktrain.sp``): the same 2 ns linear edges to within 2e-15 V, but with a breakpoint every 0.25 ns of each edge, where ngspice cuts the step to a tenth of the gap and grows it again.
+A rejected step is then retried from a point at most 0.25 ns away.
+With it the lengthened clock generator bench had no excursion, with the pad capacitance or without it, and the dc_fast deck at ss_cold ran to 46 us without one (it had three before, one of them fatal).
+A run of the toggle bench at tt with this clock (``signoff sim``, the diagnostic loaded) went past the old stop at 303.6 us without an excursion in the clock generator, but had one Newton failure 0.14 ns into the fall of MODE, in the bias block's MODE inverters, from which it recovered; the toggle bench's MODE edges now have the same corners every 0.25 ns.
+A step limit of a hundredth of the period also ran the whole dc_fast deck at ss_cold through without an excursion, at 100 points per clock, and was not kept.
+Runs with other tolerances were stopped before their ends and show nothing, and the tolerances of the sign-off are unchanged.

@@ -255,7 +255,7 @@ Runs with other tolerances were stopped before their ends and show nothing, and 
 
 In the sign-off run of commit 0f879c4, which has this clock, dc_slow at tt stopped at 862.014 us, 13.8 ns after a rising edge of the clock source and well past its ramp, after accepted steps of 40 to 60 ps while the supply current rose to 0.53 mA.
 A copy of its deck with the diagnostic stopped at the same instant: the first evaluation beyond 50 V was in the comparator's clear_n inverter (M18, M19), on an attempt whose Newton iteration failed, and every retry then started from that iterate and found NaN in integrator 2's OTA.
-The step there was not rejected from far: the comparator regenerates (strobed by phase 1, which rises about that long after the clock), and Newton failed at steps close to the latch's own regeneration time, where the discretised latch is nearly singular.
+The step there was not rejected from far: the comparator was regenerating (it is strobed by phase 1, which rises about that long after the clock), and a Newton failure at steps of the order of the latch's own regeneration time, where the discretised latch is nearly singular, would fit; the latch's time constant was not measured.
 The same copy shows the failure in a milder form at the first decision, 6.724 us: with integrator 2 still near 0.4 V common mode, the latch resolves slowly, set sits at 1.78 V, and Newton circled for 76 iterations between iterates of -38 V and +13 V on DB and on the middle node of the SR latch's NAND stack, which floats while both of its gates are low; the step was cut and the retry, from a sane iterate, converged.
 As a trial, an SR latch of cross-coupled inverters overridden by strong pull-downs, with no stacked node, ran that first decision without the circling, but Newton failed one stage later, in the output buffer's inverter, so the change was not kept.
 A regenerative event whose step is close to its own time constant, with device models that limit no voltage, remains a way for a run to stop here, and no run of that kind was found to be at fault in the design.

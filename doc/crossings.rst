@@ -2,7 +2,7 @@ Crossing runs
 =============
 
 Each block's shortest bench was run once at the crossings of the specification's ranges by ``make crossings`` (``signoff sim`` on crossings/crossings.toml, schematic netlists with the drawn OTA, CMFB and transmission gates from their extractions).
-These runs are outside CI. The table gives the run made after the OTA got a separate reference branch for its CMFB (Design failures, Common-mode latch after the low kick), on the extracted OTA in its fixed line order, with Magic run with address randomisation off. It took 5.8 minutes of wall time on 8 cores.
+These runs are outside CI, and were not repeated after the clock sources of the benches gained their breakpoints every 0.25 ns of each edge (Design failures, Newton restarted from a rejected step), so the clock generator and loop rows below come from the earlier pulse source. The table gives the run made after the OTA got a separate reference branch for its CMFB (Design failures, Common-mode latch after the low kick), on the extracted OTA in its fixed line order, with Magic run with address randomisation off. It took 5.8 minutes of wall time on 8 cores.
 
 .. list-table::
    :header-rows: 1

@@ -136,8 +136,8 @@ R14 to R18 come from reading the netlists and waveforms of the first built modul
      - The transient step control was blind and its integration method rang.
      - Every whole-modulator run stopped with "timestep too small" before its judged windows. The default chgtol ignored the charge of most nodes, and the trapezoidal rule left the femtosecond internal nodes of the MOS models ringing.
      - serious
-     - ``method=gear chgtol=1e-15 rshunt=1e11 vntol=1e-5 abstol=1e-12 reltol=1e-3`` at the default trtol, in the configuration's SPICE options.
-     - Every whole-modulator run of the sign-off at every corner and sample reaching its end. In the sign-off run of commit 4adbd9b 18 of the 20 reached their ends, while dc_fast at ss_cold and toggle at tt stopped when a NaN entered ngspice's solution on an ordinary step (*Design failures*, Stops at regenerative events), and the three rows they feed are pending.
+     - ``method=gear chgtol=1e-15 rshunt=1e11 vntol=1e-5 abstol=1e-12 reltol=1e-3`` at the default trtol, in the configuration's SPICE options. Clock sources with a breakpoint every 0.25 ns of each 2 ns edge, and the same for the toggle bench's MODE edges, since the stops of the run of commit 4adbd9b came from Newton restarting at a rejected step's solution far past the clock generator's input threshold (*Design failures*, Newton restarted from a rejected step).
+     - Every whole-modulator run of the sign-off at every corner and sample reaching its end. In the sign-off run of commit 4adbd9b 18 of the 20 reached their ends. In the run of commit 0f879c4, with the new clock source, 19 of the 20 did, dc_fast at ss_cold and toggle at tt among them; dc_slow at tt stopped at a comparator decision (same record), and the three rows it feeds (dc_slow, dc_slow_tt, power_slow) are pending.
    * - R16
      - Power-up passed through latch resolution on kinked bench sources.
      - Slow-scan mismatch samples at tt stopped 0.8 to 1.1 µs into the supply ramp, near VDD = 0.55 V.
@@ -149,7 +149,7 @@ R14 to R18 come from reading the netlists and waveforms of the first built modul
      - The benches as first built needed about 16,000 clocks at 3.8 s each, two hours on 8 cores.
      - serious
      - Fewer events per clock edge (R18), judged windows from 16 clocks after each input step as the measured step response allows, the extracted OTA's fingers merged back into one device each, and the timing record.
-     - *Timing record*: 89 minutes for the whole CI of commit 4adbd9b on 8 cores, within the 120-minute limit and far above the 30-minute aim.
+     - *Timing record*: 89 minutes for the whole CI of commit 4adbd9b on 8 cores and 113 minutes for that of commit 0f879c4 (more time points a clock, and a diagnostic run beside it), within the 120-minute limit by a thin margin and far above the 30-minute aim.
    * - R18
      - The clock generator drove floating nodes far beyond the rails.
      - Its NOR stacks of long-channel PMOS and its long-channel delay inverters swung internal nodes from -4.8 V to +4.0 V at tt, and the ff_hot dc_fast run stopped on such an edge.

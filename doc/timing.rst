@@ -31,7 +31,12 @@ Cost of a clock
      - 409 / 522
      - 2.71 / 2.87
      - timing bench, tt, slow-scan step limit of a 160th of the period
+   * - same, clock source with a breakpoint every 0.25 ns of its edges
+     - 463 / 581
+     - 3.89 / 3.90
+     - timing bench, tt (``make timing``), with six runs of a sign-off beside it on 8 cores
 
+The clock source of eight 0.25 ns steps (*Design failures*, Newton restarted from a rejected step) adds about 54 and 59 points a clock, 13% and 11%; the CPU seconds of that row were taken on a loaded machine and are higher per point than those above it (8.4 against 6.6 ms per fast-scan point), so they overstate the cost.
 Most of a clock's time points still fall in the tens of nanoseconds after each clock edge, where the phases, the switches, the comparator and the integrators' kick follow one another.
 The clock generator now costs about 0.4 s per clock above ideal phase sources (2.32 s per fast-scan clock in a diagnostic run), so the remaining cost is set by the number of transistors.
 Magic extracts one device per finger, which raised the OTA from 30 to 104 transistors and each modulator run by about 60%.
@@ -109,3 +114,43 @@ The dc runs took 15 to 18% and the start-up runs 7 to 15% less time than in the 
 The whole CI took 89 minutes of wall time, of which the modulator's spec check took 4893 s.
 The sign-off starts the three toggle runs, the longest single runs, only after the dc runs, so the last 40 minutes of the spec check carry little more than them and the planted fault's ota1 run.
 The 14 dc runs carry most of the CPU time and the toggle runs set the tail, so those two benches hold CI far above the 30-minute aim of the specification, and on a 2-core machine the same CI would exceed the 120-minute limit.
+
+Time of each bench in the sign-off run of commit 0f879c4
+--------------------------------------------------------
+
+The same reading for the whole sign-off run of commit 0f879c4, the first with the clock source of 0.25 ns steps (``.ci/run`` in a fresh clone with an empty HOME, 8 cores).
+For about half of it one diagnostic simulation ran beside the eight runs of the sign-off, and for seven minutes the timing bench did, so the figures are a few per cent above those of a machine that runs CI alone.
+
+.. list-table::
+   :header-rows: 1
+
+   * - bench
+     - runs
+     - seconds per run
+   * - dc_fast
+     - 7
+     - 1638 to 1936
+   * - dc_slow
+     - 7
+     - 1026 (tt, stopped at 862 us) to 2315, fast-bias run included
+   * - toggle
+     - 3
+     - 2354 to 2414
+   * - startup
+     - 3
+     - 1786 to 1859
+   * - ota1
+     - 3
+     - 151 to 319
+   * - ota2
+     - 3
+     - 88 to 98
+   * - noise
+     - 3
+     - 52 to 61
+
+The runs add up to 39,851 seconds, against about 30,000 in the run of commit 4adbd9b: the clock source's 12% more time points and the load beside them account for most of it.
+The spec check took 6188 s and the planted fault 300 s, and the whole CI 6796 s (113 minutes), which is within the 120-minute limit by a margin that another machine's speed could take away.
+The three toggle runs started 64 minutes in, once every earlier run had a core, and ran 40 minutes, the last 20 of them with five cores idle beside them, so the order of the rows, which puts the toggle last, costs about 20 minutes.
+That, and the 14 dc runs, hold CI far above the 30-minute aim; a 2-core machine would need about five and a half hours.
+

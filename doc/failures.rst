@@ -237,10 +237,10 @@ On the dc_fast deck at ss_cold, run to 46 us, it named the clock generator's inp
 Evaluations beyond 50 V came at 34.42 us and 35.40 us, from which Newton recovered, and at 45.650 us, where the run stopped.
 The sequence there: a step of 0.34 ns was accepted at 45.649925 us, 0.51 ns into the clock source's 2 ns rise; the next step, of 0.65 ns, converged in 11 iterations and was then rejected by the truncation-error test; ngspice retried at 45.650107 us, but started Newton from the rejected step's solution, where the pin CLK stood at 1.69 V instead of 0.99 V and the input inverters (M1 to M4) and the stack inverters after them (M8/M9, M16/M17) were in the middle of switching.
 From there the iterates of p1_set_stack went to 26 V, 780 V and 34 kV, with junctions far forward-biased, until the PSP model returned NaN; every later retry started from that NaN, so no smaller step could recover.
-The kit's PSP cards limit no junction or terminal voltage, and ngspice's own devices would have started the retry from their predicted values instead, so one step rejected from far past a fast switching point is enough.
+The kit's PSP cards limit no junction or terminal voltage, and ngspice's own devices would have started the retry from their predicted values instead (read in ngspice's source, not tested), so one step rejected from far past a fast switching point is enough.
 The earlier stops share the signature: each came 0.35 to 0.5 ns into a rising edge of the clock source, after steps of 0.16 to 0.34 ns from the edge's breakpoint.
 With only the 1 kohm source resistance and a few femtofarads of gate load, CLK follows the source's linear ramp, which has no curvature, so the truncation-error control let the step double until it crossed the input inverter's threshold in one step.
-On a copy of the toggle deck at tt, run to about 175 us, the same diagnostic counted 36 such excursions in the clock generator and 10 in the DAC selector, all recovered; the DAC selector's came on the first steps after a breakpoint of the clock source.
+On a copy of the toggle deck at tt, run to about 175 us, the same diagnostic counted 36 such excursions in the clock generator and 10 in the DAC selector, all recovered; in a copy with a 1 pF pad capacitance on CLK the clock generator's disappeared and the DAC selector's stayed, at the same instants, on the first steps after a breakpoint of the clock source.
 
 The clock generator's own bench, lengthened to 100 fast and 30 slow clocks (75 s), reproduces the pattern at will once a 1 pF pad capacitance is put on CLK: 20 of the 30 slow clocks then had an excursion, each after a step of about 0.8 ns that converged with CLK near 1.65 V and was rejected, and was retried from there 0.46 ns earlier.
 On the dc_fast deck at ss_cold the same 1 pF had carried the whole run through without an excursion, but a pad capacitance is no cure: it rounds the edge, and the steps still grow across the threshold.
@@ -248,7 +248,7 @@ On the dc_fast deck at ss_cold the same 1 pF had carried the whole run through w
 The cure keeps the edge and bounds the step inside it.
 Every modulator bench (and the clock generator's) now makes its clock with a source of eight steps of VDD/8 in series, each rising and falling in 0.25 ns one after another (``benches/clocktrain.sp``): the same 2 ns linear edges to within 2e-15 V, but with a breakpoint every 0.25 ns of each edge, where ngspice cuts the step to a tenth of the gap and grows it again.
 A rejected step is then retried from a point at most 0.25 ns away.
-With it the lengthened clock generator bench had no excursion, with the pad capacitance or without it, and the dc_fast deck at ss_cold ran to 46 us without one (it had three before, one of them fatal).
+With it the lengthened clock generator bench had no excursion, with the pad capacitance or without it, the dc_fast deck at ss_cold ran to 46 us without one (it had three before, one of them fatal), and the whole dc_fast bench at ss_cold, through ``signoff sim`` with the diagnostic loaded, ran to its end (0.0977% FS) without one.
 A run of the toggle bench at tt with this clock (``signoff sim``, the diagnostic loaded) went past the old stop at 303.6 us without an excursion in the clock generator, but had one Newton failure 0.14 ns into the fall of MODE, in the bias block's MODE inverters, from which it recovered; the toggle bench's MODE edges now have the same corners every 0.25 ns.
 A step limit of a hundredth of the period also ran the whole dc_fast deck at ss_cold through without an excursion, at 100 points per clock, and was not kept.
 Runs with other tolerances were stopped before their ends and show nothing, and the tolerances of the sign-off are unchanged.
@@ -257,5 +257,5 @@ In the sign-off run of commit 0f879c4, which has this clock, dc_slow at tt stopp
 A copy of its deck with the diagnostic stopped at the same instant: the first evaluation beyond 50 V was in the comparator's clear_n inverter (M18, M19), on an attempt whose Newton iteration failed, and every retry then started from that iterate and found NaN in integrator 2's OTA.
 The step there was not rejected from far: the comparator was regenerating (it is strobed by phase 1, which rises about that long after the clock), and a Newton failure at steps of the order of the latch's own regeneration time, where the discretised latch is nearly singular, would fit; the latch's time constant was not measured.
 The same copy shows the failure in a milder form at the first decision, 6.724 us: with integrator 2 still near 0.4 V common mode, the latch resolves slowly, set sits at 1.78 V, and Newton circled for 76 iterations between iterates of -38 V and +13 V on DB and on the middle node of the SR latch's NAND stack, which floats while both of its gates are low; the step was cut and the retry, from a sane iterate, converged.
-As a trial, an SR latch of cross-coupled inverters overridden by strong pull-downs, with no stacked node, ran that first decision without the circling, but Newton failed one stage later, in the output buffer's inverter, so the change was not kept.
+As a trial, an SR latch of cross-coupled inverters overridden by strong pull-downs, with no stacked node, was put into that copy: its first decision still had a Newton failure, now at 6.707 us and first seen one stage later, in the output buffer's inverter, so the change was not kept.
 A regenerative event whose step is close to its own time constant, with device models that limit no voltage, remains a way for a run to stop here, and no run of that kind was found to be at fault in the design.

@@ -259,5 +259,5 @@ The step there was not rejected from far: the comparator was regenerating (it is
 The same copy shows the failure in a milder form at the first decision, 6.724 us: with integrator 2 still near 0.4 V common mode, the latch resolves slowly, set sits at 1.78 V, and Newton circled for 76 iterations between iterates of -38 V and +13 V on DB and on the middle node of the SR latch's NAND stack, which floats while both of its gates are low; the step was cut and the retry, from a sane iterate, converged.
 As a trial, an SR latch of cross-coupled inverters overridden by strong pull-downs, with no stacked node, was put into that copy: its first decision still had a Newton failure, now at 6.707 us and first seen one stage later, in the output buffer's inverter, so the change was not kept.
 Put into copies of six whole runs of that sign-off run's decks (dc_slow at tt, ss_cold, ff_hot and mismatch sample 1, dc_fast at tt and toggle at tt), the same trial latch carried dc_slow at tt past 862 us to its end (0.0977% FS, 21.4 uW, 194.8 uW at fast-scan bias), and every other copy to its end with the sign-off run's sinc2 figures to the printed digit (power within 0.2%); each had at most one recovered Newton failure and two excursions beyond 50 V.
-It is not in the design yet, since no whole sign-off run and no start-up run could be made with it in this stop; it is the first thing to try for this stop.
-A regenerative event whose step is close to its own time constant, with device models that limit no voltage, remains a way for a run to stop here, and no run of that kind was found to be at fault in the design.
+It is not in the design yet, since no whole sign-off run and no start-up run could be made with it in this stop; it is the first thing to try next.
+A regenerative event whose step is close to its own time constant, with device models that limit no voltage, remains a way for a run to stop here; in neither stop was a device or node of the design found to be wrong.

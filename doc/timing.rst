@@ -119,7 +119,7 @@ Time of each bench in the sign-off run of commit 0f879c4
 --------------------------------------------------------
 
 The same reading for the whole sign-off run of commit 0f879c4, the first with the clock source of 0.25 ns steps (``.ci/run`` in a fresh clone with an empty HOME, 8 cores).
-For about half of it one diagnostic simulation ran beside the eight runs of the sign-off, and for seven minutes the timing bench did, so the figures are a few per cent above those of a machine that runs CI alone.
+For about 45 of its 113 minutes one diagnostic simulation ran beside the eight runs of the sign-off, and for seven more minutes the timing bench did, so the figures are above those of a machine that runs CI alone; by how much was not measured.
 
 .. list-table::
    :header-rows: 1
@@ -149,7 +149,7 @@ For about half of it one diagnostic simulation ran beside the eight runs of the 
      - 3
      - 52 to 61
 
-The runs add up to 39,851 seconds, against about 30,000 in the run of commit 4adbd9b: the clock source's 12% more time points and the load beside them account for most of it.
+The runs add up to 39,851 seconds, against about 30,000 in the run of commit 4adbd9b: the clock source's 12% more time points account for about 3,600 seconds of that, and the rest was not separated from the load beside the runs.
 The spec check took 6188 s and the planted fault 300 s, and the whole CI 6796 s (113 minutes), which is within the 120-minute limit by a margin that another machine's speed could take away.
 The three toggle runs started 64 minutes in, once every earlier run had a core, and ran 40 minutes, the last 20 of them with five cores idle beside them, so the order of the rows, which puts the toggle last, costs about 20 minutes.
 That, and the 14 dc runs, hold CI far above the 30-minute aim; a 2-core machine would need about five and a half hours.

@@ -50,7 +50,7 @@ These figures come from the blocks' own benches, run through `signoff sim` at tt
 | clkgen | VDD current at tt, 2.048 MHz / 250 kHz | 8.67 / 1.06 uA | same |
 | modulator | slow-scan power held at fast-scan bias | 194.9 uW | dc_slow, tt, second transient, in the sign-off run of commit 4adbd9b |
 
-The loop and clock-generator figures are from `make goals` in that same run (loop with the extracted OTA, clock generator on its schematic).
+The loop and clock-generator figures are from `make goals` in that same run (loop with the extracted OTA, clock generator on its schematic). The IC figures were taken before the clock source changed and were not rerun with it.
 
 ## Getting started
 

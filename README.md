@@ -13,7 +13,7 @@ Both integrators are bottom-plate sampled with Cs/Ci = 0.2 in cap_cmim (Cs1 = 1 
 
 ## Results
 
-The figures below come from one whole sign-off run (`.ci/run` in a fresh clone of commit 0f879c4 of this tree with an empty HOME, 8 cores, 113 minutes of wall time, with one diagnostic simulation beside it for about half of the time). The commits after it changed only the pending list and the documents, and `.ci/run` was not repeated on them. Every transistor figure is a simulation of the schematic netlists, with the drawn OTA, CMFB and transmission gates simulated from their capacitance-only extractions. One of that run's 20 whole-modulator runs stopped with "timestep too small": dc_slow at tt, at 862 us, at a comparator decision where Newton failed and every retry started from its NaN (Design failures, Newton restarted from a rejected step). That run ended `SIGNOFF FAIL` on the three rows it feeds; they are now on the pending list, so the same tree is expected to end `SIGNOFF OPEN` on a machine that rounds as this one does.
+The figures below come from one whole sign-off run (`.ci/run` in a fresh clone of commit 0f879c4 of this tree with an empty HOME, 8 cores, 113 minutes of wall time, with one diagnostic simulation beside it for about 45 of those minutes). The commits after it changed only the pending list and the documents, and `.ci/run` was not repeated on them. Every transistor figure is a simulation of the schematic netlists, with the drawn OTA, CMFB and transmission gates simulated from their capacitance-only extractions. One of that run's 20 whole-modulator runs stopped with "timestep too small": dc_slow at tt, at 862 us, at a comparator decision where Newton failed and every retry started from its NaN (Design failures, Newton restarted from a rejected step). That run ended `SIGNOFF FAIL` on the three rows it feeds; they are now on the pending list, so the same tree is expected to end `SIGNOFF OPEN` on a machine that rounds as this one does.
 
 | row | limit | tt | ss_cold | ff_hot | bench |
 |---|---|---|---|---|---|

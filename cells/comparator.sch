@@ -96,78 +96,43 @@ C {lab_pin.sym} 1280 810 0 1 {name=l57 lab=clear}
 C {lab_pin.sym} 1240 840 0 0 {name=l58 lab=out_n}
 C {lab_pin.sym} 1280 870 0 1 {name=l59 lab=VSS}
 C {lab_pin.sym} 1280 840 0 1 {name=l60 lab=VSS}
-T {keeps the latch state off the outputs} 60 1000 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 1080 0 0 {name=M16 l=0.45u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {output latch: cross-coupled inverters, no stacked node; set or clear overpowers them} -40 950 0 0 0.3 0.3 {}
+T {weak keeper, long: a pull-down has 8 times its W/L} 60 1000 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 1080 0 0 {name=M16 l=0.9u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 1050 0 1 {name=l61 lab=VDD}
-C {lab_pin.sym} -20 1080 0 0 {name=l62 lab=set}
-C {lab_pin.sym} 20 1110 0 1 {name=l63 lab=set_n}
+C {lab_pin.sym} -20 1080 0 0 {name=l62 lab=DB}
+C {lab_pin.sym} 20 1110 0 1 {name=l63 lab=D}
 C {lab_pin.sym} 20 1080 0 1 {name=l64 lab=VDD}
-T {keeps the latch state off the outputs} 480 1000 0 0 0.2 0.2 {}
+T {keeper, holds d low between decisions} 480 1000 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 420 1080 0 0 {name=M17 l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 440 1050 0 1 {name=l65 lab=set_n}
-C {lab_pin.sym} 400 1080 0 0 {name=l66 lab=set}
+C {lab_pin.sym} 440 1050 0 1 {name=l65 lab=D}
+C {lab_pin.sym} 400 1080 0 0 {name=l66 lab=DB}
 C {lab_pin.sym} 440 1110 0 1 {name=l67 lab=VSS}
 C {lab_pin.sym} 440 1080 0 1 {name=l68 lab=VSS}
-T {keeps the latch state off the outputs} 900 1000 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 840 1080 0 0 {name=M18 l=0.45u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 860 1050 0 1 {name=l69 lab=VDD}
+T {clear pulls d low over the keeper, no series device} 900 1000 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 840 1080 0 0 {name=M18 l=0.45u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 860 1050 0 1 {name=l69 lab=D}
 C {lab_pin.sym} 820 1080 0 0 {name=l70 lab=clear}
-C {lab_pin.sym} 860 1110 0 1 {name=l71 lab=clear_n}
-C {lab_pin.sym} 860 1080 0 1 {name=l72 lab=VDD}
-T {keeps the latch state off the outputs} 1320 1000 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1260 1080 0 0 {name=M19 l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1280 1050 0 1 {name=l73 lab=clear_n}
-C {lab_pin.sym} 1240 1080 0 0 {name=l74 lab=clear}
-C {lab_pin.sym} 1280 1110 0 1 {name=l75 lab=VSS}
-C {lab_pin.sym} 1280 1080 0 1 {name=l76 lab=VSS}
-T {drives d into dacsel and outbuf} 60 1240 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 1320 0 0 {name=M20 l=0.45u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 1290 0 1 {name=l77 lab=VDD}
-C {lab_pin.sym} -20 1320 0 0 {name=l78 lab=set_n}
-C {lab_pin.sym} 20 1350 0 1 {name=l79 lab=D}
-C {lab_pin.sym} 20 1320 0 1 {name=l80 lab=VDD}
-T {drives d into dacsel and outbuf} 480 1240 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 420 1320 0 0 {name=M21 l=0.45u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 440 1290 0 1 {name=l81 lab=VDD}
-C {lab_pin.sym} 400 1320 0 0 {name=l82 lab=DB}
-C {lab_pin.sym} 440 1350 0 1 {name=l83 lab=D}
-C {lab_pin.sym} 440 1320 0 1 {name=l84 lab=VDD}
-T {series pair, same drive as pmos} 900 1240 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 840 1320 0 0 {name=M22 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 860 1290 0 1 {name=l85 lab=D}
-C {lab_pin.sym} 820 1320 0 0 {name=l86 lab=set_n}
-C {lab_pin.sym} 860 1350 0 1 {name=l87 lab=stack_p}
-C {lab_pin.sym} 860 1320 0 1 {name=l88 lab=VSS}
-T {series pair, same drive as pmos} 1320 1240 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1260 1320 0 0 {name=M23 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1280 1290 0 1 {name=l89 lab=stack_p}
-C {lab_pin.sym} 1240 1320 0 0 {name=l90 lab=DB}
-C {lab_pin.sym} 1280 1350 0 1 {name=l91 lab=VSS}
-C {lab_pin.sym} 1280 1320 0 1 {name=l92 lab=VSS}
-T {drives db into dacsel} 60 1480 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 1560 0 0 {name=M24 l=0.45u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 1530 0 1 {name=l93 lab=VDD}
-C {lab_pin.sym} -20 1560 0 0 {name=l94 lab=clear_n}
-C {lab_pin.sym} 20 1590 0 1 {name=l95 lab=DB}
-C {lab_pin.sym} 20 1560 0 1 {name=l96 lab=VDD}
-T {drives db into dacsel} 480 1480 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 420 1560 0 0 {name=M25 l=0.45u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 440 1530 0 1 {name=l97 lab=VDD}
-C {lab_pin.sym} 400 1560 0 0 {name=l98 lab=D}
-C {lab_pin.sym} 440 1590 0 1 {name=l99 lab=DB}
-C {lab_pin.sym} 440 1560 0 1 {name=l100 lab=VDD}
-T {series pair, same drive as pmos} 900 1480 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 840 1560 0 0 {name=M26 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 860 1530 0 1 {name=l101 lab=DB}
-C {lab_pin.sym} 820 1560 0 0 {name=l102 lab=clear_n}
-C {lab_pin.sym} 860 1590 0 1 {name=l103 lab=stack_n}
-C {lab_pin.sym} 860 1560 0 1 {name=l104 lab=VSS}
-T {series pair, same drive as pmos} 1320 1480 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1260 1560 0 0 {name=M27 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1280 1530 0 1 {name=l105 lab=stack_n}
-C {lab_pin.sym} 1240 1560 0 0 {name=l106 lab=D}
-C {lab_pin.sym} 1280 1590 0 1 {name=l107 lab=VSS}
-C {lab_pin.sym} 1280 1560 0 1 {name=l108 lab=VSS}
+C {lab_pin.sym} 860 1110 0 1 {name=l71 lab=VSS}
+C {lab_pin.sym} 860 1080 0 1 {name=l72 lab=VSS}
+T {weak keeper, long: a pull-down has 8 times its W/L} 60 1240 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 1320 0 0 {name=M19 l=0.9u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 1290 0 1 {name=l73 lab=VDD}
+C {lab_pin.sym} -20 1320 0 0 {name=l74 lab=D}
+C {lab_pin.sym} 20 1350 0 1 {name=l75 lab=DB}
+C {lab_pin.sym} 20 1320 0 1 {name=l76 lab=VDD}
+T {keeper, holds db low between decisions} 480 1240 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 420 1320 0 0 {name=M20 l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 440 1290 0 1 {name=l77 lab=DB}
+C {lab_pin.sym} 400 1320 0 0 {name=l78 lab=D}
+C {lab_pin.sym} 440 1350 0 1 {name=l79 lab=VSS}
+C {lab_pin.sym} 440 1320 0 1 {name=l80 lab=VSS}
+T {set pulls db low over the keeper, no series device} 900 1240 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 840 1320 0 0 {name=M21 l=0.45u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 860 1290 0 1 {name=l81 lab=DB}
+C {lab_pin.sym} 820 1320 0 0 {name=l82 lab=set}
+C {lab_pin.sym} 860 1350 0 1 {name=l83 lab=VSS}
+C {lab_pin.sym} 860 1320 0 1 {name=l84 lab=VSS}
 C {iopin.sym} -400 -200 0 0 {name=p1 lab=VDD}
 C {iopin.sym} -400 -170 0 0 {name=p2 lab=VSS}
 C {ipin.sym} -400 -140 0 0 {name=p3 lab=INP}

@@ -78,12 +78,15 @@ goals: cells layout
 		clkgen $(SIM).clkgen/spec/clkgen/tt/run.log $(SIM).clkgen/spec/clkgen/ss_cold/run.log \
 		$(SIM).clkgen/spec/clkgen/ff_hot/run.log
 
-# every part runs, and any one failing fails the target
+# every part runs, and any one failing fails the target; the goals' benches (about five minutes on
+# up to three cores) run beside the sign-off, and their log follows it
 test: cells layout
 	status=0; \
 	$(MAKE) unit || status=1; \
-	$(MAKE) goals || status=1; \
+	$(MAKE) goals > build/goals.log 2>&1 & goals=$$!; \
 	$(MAKE) signoff || status=1; \
+	wait $$goals || status=1; \
+	echo "--- make goals"; cat build/goals.log; \
 	exit $$status
 
 demo: cells

@@ -69,7 +69,10 @@ foreach mode 1 0
     let limit = per / 40
   else
     let per = 4e-6
-    let limit = per / 160
+    * the fast-scan limit, not a 160th of the period: with 25 ns steps the ss_cold slow-scan run
+    * stopped 3.01 us into the ramp, at vdd = 0.90 v, where the comparator's output latch leaves its
+    * balance and d rose 0.26 v in one step (Design failures, Start-up ramp through the output latch)
+    let limit = 488.28125e-9 / 40
   end
   let kh = 10e-6 + 66.1 * per
   let kl = kh + 66 * per

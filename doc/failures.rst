@@ -259,5 +259,20 @@ The step there was not rejected from far: the comparator was regenerating (it is
 The same copy shows the failure in a milder form at the first decision, 6.724 us: with integrator 2 still near 0.4 V common mode, the latch resolves slowly, set sits at 1.78 V, and Newton circled for 76 iterations between iterates of -38 V and +13 V on DB and on the middle node of the SR latch's NAND stack, which floats while both of its gates are low; the step was cut and the retry, from a sane iterate, converged.
 As a trial, an SR latch of cross-coupled inverters overridden by strong pull-downs, with no stacked node, was put into that copy: its first decision still had a Newton failure, now at 6.707 us and first seen one stage later, in the output buffer's inverter, so the change was not kept.
 Put into copies of six whole runs of that sign-off run's decks (dc_slow at tt, ss_cold, ff_hot and mismatch sample 1, dc_fast at tt and toggle at tt), the same trial latch carried dc_slow at tt past 862 us to its end (0.0977% FS, 21.4 uW, 194.8 uW at fast-scan bias), and every other copy to its end with the sign-off run's sinc2 figures to the printed digit (power within 0.2%); each had at most one recovered Newton failure and two excursions beyond 50 V.
-It is not in the design yet, since no whole sign-off run and no start-up run could be made with it in this stop; it is the first thing to try next.
+The latch is now the design's (commit ff476c7): cross-coupled inverters whose PMOS keepers (0.5/0.9 um) are long, so that the set and clear pull-downs (2/0.45 um, eight times a keeper's W/L) overpower them, with no stacked node left to float.
+In the sign-off run of commit 5e3717b (``.ci/run`` in a fresh clone with an empty HOME, 8 cores) every dc and toggle run reached its end at every corner and sample, dc_slow at tt among them (0.0977% FS, 21.425 uW, 194.846 uW at fast-scan bias, the figures of the trial copy to the printed digit).
+The loop bench gave the coefficients of the old latch to the printed digit, and dc_fast at ff_hot moved from 0.098 to 0.146% FS, the only sinc2 figure of the corners that changed.
+That run's start-up bench at ss_cold stopped in its slow-scan supply ramp (next section).
 A regenerative event whose step is close to its own time constant, with device models that limit no voltage, remains a way for a run to stop here; in neither stop was a device or node of the design found to be wrong.
+
+Start-up ramp through the output latch
+--------------------------------------
+
+In the sign-off run of commit 5e3717b, the first with the output latch above, the start-up bench at ss_cold stopped with "timestep too small" 3.01228 us into its slow-scan supply ramp, at VDD = 0.90 V, after its fast-scan half had run through; both start-up rows lost their ss_cold figure, since the sign-off voids a run whose log holds an ngspice error.
+A copy of its deck, cut to the slow-scan ramp and run with the diagnostic of the section above, stopped at the same instant in 4 s.
+Its waveforms up to the stop: the clock has not started (it starts at the end of the 10 us ramp), both halves of the clocked latch sit at VDD, set and clear are low, and the output latch is leaving its power-up balance with no clock, D at 0.60 V rising and DB at 0.20 V falling; the last accepted step was one of 25 ns, the slow-scan limit.
+The failing step of 25 ns moved D by a further 0.26 V; Newton held the latch's nodes still for several of its iterations, but did not converge; the first evaluation beyond 50 V was in integrator 2's DAC switch (xsrpn), the iterates then went to 1e52 and NaN, and every retry started from there.
+It is the low-supply latch resolution of the slow-scan supply ramp (above), met now in the new output latch; with the old one the start-up runs had reached their ends at all three corners.
+Copies cut to the ramp and a brown-out 2 us after it, in both modes at tt, ss_cold and ff_hot: with the 25 ns slow-scan limit ss_cold stopped at the same instant and tt and ff_hot ran through; with the fast-scan limit of 12.2 ns in both modes all six ran through, ss_cold and ff_hot with one to three recovered Newton failures.
+The start-up bench now limits its slow-scan steps to 12.2 ns, as in fast-scan mode, which adds points between the slow-scan edges; the dc and toggle benches start at full supply and keep their limits.
+With it the whole start-up bench (``signoff sim`` at tt, ss_cold and ff_hot, commit 0906263) ran to its end at each corner: 29.4 / 15.2 mV at tt, 26.2 / 15.6 mV at ss_cold and 39.4 / 18.1 mV at ff_hot (fast / slow), against 29.4 / 15.2 and 39.4 / 18.1 mV with the 25 ns limit at tt and ff_hot.

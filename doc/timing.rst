@@ -35,10 +35,18 @@ Cost of a clock
      - 463 / 581
      - 3.89 / 3.90
      - timing bench, tt (``make timing``), with six runs of a sign-off beside it on 8 cores
+   * - same, comparator output latch without stacked nodes (commit ff476c7)
+     - 455 / 572
+     - 2.85 / 3.25
+     - timing bench, tt (``signoff sim ... timing``), with two short profiling runs beside it for part of its 3.3 minutes
 
 The clock source of eight 0.25 ns steps (*Design failures*, Newton restarted from a rejected step) adds about 54 and 59 points a clock, 13% and 11%; the CPU seconds of that row were taken on a loaded machine and are higher per point than those above it (8.4 against 6.6 ms per fast-scan point), so they overstate the cost.
 Most of a clock's time points still fall in the tens of nanoseconds after each clock edge, where the phases, the switches, the comparator and the integrators' kick follow one another.
 The clock generator now costs about 0.4 s per clock above ideal phase sources (2.32 s per fast-scan clock in a diagnostic run), so the remaining cost is set by the number of transistors.
+A profile of a four-clock fast-scan copy of the timing deck (``perf record``, commit ff476c7) put 46% of the samples in the PSP model's evaluation and about 13% more in the maths library calls it makes, so a clock's cost is its Newton iterations times the transistor count.
+ngspice 45 solves with Sparse 1.3 unless told otherwise; the same copy with ``klu`` took 11.9 instead of 13.5 CPU seconds, a difference that was not pursued, since the sign-off options stay as the design review set them.
+A copy of the slow-scan part of the timing deck (8 clocks) with a step limit of a fortieth of the period instead of a 160th took 3874 instead of 4881 accepted points and 16,803 instead of 19,136 Newton iterations (12% fewer); about a fifth of the time points were rejected in both.
+The limit was kept, since the 100 ns limit has a stop on record (Design failures, Slow-scan supply ramp) and 12% of the slow-scan runs is about 4% of CI.
 Magic extracts one device per finger, which raised the OTA from 30 to 104 transistors and each modulator run by about 60%.
 The simulated OTA is therefore Magic's extraction with its parallel fingers merged back into one device each (``scripts/fingers.tcl``), which keeps every extracted capacitance.
 

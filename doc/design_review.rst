@@ -149,7 +149,7 @@ R14 to R18 come from reading the netlists and waveforms of the first built modul
      - The benches as first built needed about 16,000 clocks at 3.8 s each, two hours on 8 cores.
      - serious
      - Fewer events per clock edge (R18), judged windows from 16 clocks after each input step as the measured step response allows, the extracted OTA's fingers merged back into one device each, and the timing record.
-     - *Timing record*: 89 minutes for the whole CI of commit 4adbd9b on 8 cores and 113 minutes for that of commit 0f879c4 (more time points a clock, and a diagnostic run beside it), within the 120-minute limit by a thin margin and far above the 30-minute aim.
+     - *Timing record*: 89 minutes for the whole CI of commit 4adbd9b on 8 cores and 113 minutes for that of commit 0f879c4 (a diagnostic run beside it), and 86 minutes for that of commit 0906263 with runs of its own beside it (78.5 for 5e3717b), within the 120-minute limit and far above the 30-minute aim.
    * - R18
      - The clock generator drove floating nodes far beyond the rails.
      - Its NOR stacks of long-channel PMOS and its long-channel delay inverters swung internal nodes from -4.8 V to +4.0 V at tt, and the ff_hot dc_fast run stopped on such an edge.

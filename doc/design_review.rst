@@ -137,13 +137,13 @@ R14 to R18 come from reading the netlists and waveforms of the first built modul
      - Every whole-modulator run stopped with "timestep too small" before its judged windows. The default chgtol ignored the charge of most nodes, and the trapezoidal rule left the femtosecond internal nodes of the MOS models ringing.
      - serious
      - ``method=gear chgtol=1e-15 rshunt=1e11 vntol=1e-5 abstol=1e-12 reltol=1e-3`` at the default trtol, in the configuration's SPICE options. Clock sources with a breakpoint every 0.25 ns of each 2 ns edge, and the same for the toggle bench's MODE edges, since the stops of the run of commit 4adbd9b came from Newton restarting at a rejected step's solution far past the clock generator's input threshold (*Design failures*, Newton restarted from a rejected step). A comparator output latch of cross-coupled inverters overpowered by the set and clear pull-downs, with no stacked node, since the stop of the run of commit 0f879c4 came at a decision of the old latch, where Newton failed in its inverters, and at its first decision Newton had circled on its stacked node, which floats while both gates are low (same record).
-     - Every whole-modulator run of the sign-off at every corner and sample reaching its end. In the sign-off run of commit 4adbd9b 18 of the 20 reached their ends. In the run of commit 0f879c4, with the new clock source, 19 of the 20 did, dc_fast at ss_cold and toggle at tt among them; dc_slow at tt stopped at a comparator decision (same record), and the three rows it feeds (dc_slow, dc_slow_tt, power_slow) are pending.
+     - Every whole-modulator run of the sign-off at every corner and sample reaching its end. In the sign-off run of commit 4adbd9b 18 of the 20 reached their ends. In the run of commit 0f879c4, with the new clock source, 19 of the 20 did, dc_fast at ss_cold and toggle at tt among them; dc_slow at tt stopped at a comparator decision (same record). In the run of commit 0906263, with the new output latch and the start-up bench's 12.2 ns slow-scan limit, all 20 reached their ends and dc_slow, dc_slow_tt and power_slow are met.
    * - R16
      - Power-up passed through latch resolution on kinked bench sources.
      - Slow-scan mismatch samples at tt stopped 0.8 to 1.1 µs into the supply ramp, near VDD = 0.55 V.
      - serious
      - Smooth bench sources (a tanh bias sink, counted pulse trains for the toggle clock), and a slow-scan step limit of 25 ns in the dc benches and of 12.2 ns, the fast-scan one, in the start-up bench, whose ss_cold ramp stopped with 25 ns steps once the comparator's output latch had no stacked node (*Design failures*, Start-up ramp through the output latch). A preference capacitor on the comparator's SR latch only moved the stop to another sample (*Design failures*). The dc, toggle, loop and timing benches start at full supply with the SR latch set, and the start-up bench keeps the ramp.
-     - The dc_slow runs at every corner and sample, whose supply ramps now reach their ends, and the start-up bench, which keeps the ramp. Stops later in a run came from regenerative events and from a netlist whose line order changed with every build (*Design failures*, Stops at regenerative events). The dc, toggle, loop and timing benches no longer pass through a ramp, and in the sign-off run of commit 4adbd9b no run stopped before its first clock.
+     - The dc_slow runs at every corner and sample, whose supply ramps now reach their ends, and the start-up bench, which keeps the ramp. Stops later in a run came from regenerative events and from a netlist whose line order changed with every build (*Design failures*, Stops at regenerative events). The dc, toggle, loop and timing benches no longer pass through a ramp, and in the sign-off run of commit 4adbd9b no run stopped before its first clock. In the run of commit 5e3717b the start-up ramp at ss_cold stopped at VDD = 0.90 V with the new output latch (*Design failures*, Start-up ramp through the output latch); in that of commit 0906263, with the 12.2 ns limit, every start-up run reached its end.
    * - R17
      - The CPU budget did not close.
      - The benches as first built needed about 16,000 clocks at 3.8 s each, two hours on 8 cores.

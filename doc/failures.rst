@@ -261,7 +261,7 @@ As a trial, an SR latch of cross-coupled inverters overridden by strong pull-dow
 Put into copies of six whole runs of that sign-off run's decks (dc_slow at tt, ss_cold, ff_hot and mismatch sample 1, dc_fast at tt and toggle at tt), the same trial latch carried dc_slow at tt past 862 us to its end (0.0977% FS, 21.4 uW, 194.8 uW at fast-scan bias), and every other copy to its end with the sign-off run's sinc2 figures to the printed digit (power within 0.2%); each had at most one recovered Newton failure and two excursions beyond 50 V.
 The latch is now the design's (commit ff476c7): cross-coupled inverters whose PMOS keepers (0.5/0.9 um) are long, so that the set and clear pull-downs (2/0.45 um, eight times a keeper's W/L) overpower them, with no stacked node left to float.
 In the sign-off run of commit 5e3717b (``.ci/run`` in a fresh clone with an empty HOME, 8 cores) every dc and toggle run reached its end at every corner and sample, dc_slow at tt among them (0.0977% FS, 21.425 uW, 194.846 uW at fast-scan bias, the figures of the trial copy to the printed digit).
-The loop bench gave the coefficients of the old latch to the printed digit, and dc_fast at ff_hot moved from 0.098 to 0.146% FS, the only sinc2 figure of the corners that changed.
+The loop bench gave the coefficients of the old latch to the printed digit, and dc_fast at ff_hot moved from 0.098 to 0.146% FS, the only sinc2 figure of the three corners that changed; of the mismatch samples, the worst fast-scan one moved from 0.195 to 0.244% FS and the worst slow-scan one from 0.244 to 0.195% FS.
 That run's start-up bench at ss_cold stopped in its slow-scan supply ramp (next section).
 A regenerative event whose step is close to its own time constant, with device models that limit no voltage, remains a way for a run to stop here; in neither stop was a device or node of the design found to be wrong.
 

@@ -168,5 +168,5 @@ Sign-off runs of commits 5e3717b and 0906263
 
 ``.ci/run`` in a fresh clone with an empty HOME on 8 cores, with the comparator's output latch without stacked nodes and the goals' benches beside the sign-off: 78.5 minutes for commit 5e3717b (spec check 4449 s, faults 246 s, nothing else running except about two CPU minutes of profiling), whose start-up run at ss_cold stopped early, and 86 minutes for commit 0906263, every run to its end, with three start-up runs beside it for 41 minutes and crossing runs and ``make ic`` on two cores for 17 more.
 Seconds per run in the run of 5e3717b: dc_fast 1058 to 1209, dc_slow 1300 to 1432, toggle 1938 to 2021, start-up 1432 and 1470 (ss_cold stopped after 651), ota1 103 to 244, ota2 60 to 62, noise 37 to 39, loop 197.
-The dc runs are about 40% shorter than in the run of commit 0f879c4, which had a diagnostic run beside it; the latch adds no time a clock (timing bench above), so most of that difference is load, which was not measured apart.
+The dc runs are about 40% shorter than in the run of commit 0f879c4, which had a diagnostic run beside it; the latch did not add time points a clock (timing bench above), so most of that difference is likely the load, whose effect was not measured apart.
 The toggle runs, started about 40 minutes in by the rows' order, set the end, and the 14 dc runs carry 61% of the CPU time; those two benches hold CI above the 30-minute aim, and on a 2-core machine it would take about four hours.

@@ -50,7 +50,7 @@ These figures come from the blocks' own benches, run through `signoff sim` at tt
 | clkgen | VDD current at tt, 2.048 MHz / 250 kHz | 8.67 / 1.06 uA | same |
 | modulator | slow-scan power held at fast-scan bias | 194.8 uW | dc_slow, tt, second transient, in the sign-off run above |
 
-The loop and clock-generator figures are from `make goals` in that same run (loop with the extracted OTA, clock generator on its schematic). The IC figures are from `make ic` at commit 1d0ebab (schematic OTA in the ic_op bench); an earlier record of the same fit read 270 nA and 1.32 for the NMOS, and what moved it was not looked into.
+The loop and clock-generator figures are from `make goals` in that same run (loop with the extracted OTA, clock generator on its schematic). The IC figures are from `make ic` at commit 26e354e (schematic OTA in the ic_op bench); an earlier record of the same fit read 270 nA and 1.32 for the NMOS, and what moved it was not looked into.
 
 ## Getting started
 

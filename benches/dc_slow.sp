@@ -8,6 +8,7 @@ dc_slow: modulator at 250 kHz, +0.25 FS then -0.5 FS
 .param upos=0.25 uneg=-0.5 fastbias=0
 .csparam p_vdd={vdd} p_vddd={vddd} p_tstop={tstop} p_tpos={tstart + lead * period} p_tneg={tchange}
 .csparam p_upos={upos} p_uneg={uneg} p_period={period} p_tstart={tstart} p_wait={wait}
+.csparam p_tedge={tstart + 0.25 * period}
 
 .include $ROOT/benches/dsm_fixture.sp
 
@@ -17,6 +18,7 @@ vinp inp_src 0 pwl(0 0 {tstart} {vcm + 0.75 * upos} {tchange} {vcm + 0.75 * upos
 vinn inn_src 0 pwl(0 0 {tstart} {vcm - 0.75 * upos} {tchange} {vcm - 0.75 * upos} {tchange + 2n} {vcm - 0.75 * uneg})
 
 .save v(clkd) v(dout) i(vdd) i(vddd)
+.save v(clk) v(xdut.x1p) v(xdut.x1n) v(xdut.x2p) v(xdut.x2n) v(xdut.d)
 * steps of at most 25 ns, since with 100 ns mismatch sample 4 at tt stopped on a clock edge 170 us in
 .tran {period / 400} {tstop} 0 {period / 160} uic
 
@@ -27,6 +29,12 @@ set wr_singlescale
 set wr_vecnames
 set numdgt=12
 wrdata wave.txt v(clkd) v(dout) i(vdd) i(vddd)
+
+* integrator outputs for the model's replay of this run
+let x1 = v(xdut.x1p) - v(xdut.x1n)
+let x2 = v(xdut.x2p) - v(xdut.x2n)
+wrdata states.txt v(clk) x1 x2 v(xdut.d)
+
 echo vdd = $&p_vdd > params.txt
 echo vddd = $&p_vddd >> params.txt
 echo tstop = $&p_tstop >> params.txt
@@ -37,6 +45,8 @@ echo u_neg = $&p_uneg >> params.txt
 echo wait = $&p_wait >> params.txt
 echo power_from = $&p_tpos >> params.txt
 echo power_to = $&p_tstop >> params.txt
+echo period = $&p_period >> params.txt
+echo t_edge = $&p_tedge >> params.txt
 
 * the same modulator held at fast-scan bias for 32 clocks, power from the last 16
 * the times go to params.txt before the second run, whose plot hides this one's vectors

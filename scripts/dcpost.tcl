@@ -33,14 +33,7 @@ proc main {arguments} {
     set times [dict get $sampled times]
     set outputs [measure::sinc2 [dict get $sampled bits]]
 
-    # windows start wait clocks after each input change
-    if {![string is double -strict $wait] || $wait < 0 || $wait != round($wait)} {
-        error "wait = $wait is not a whole number of clocks"
-    }
-    set wait [expr {int(round($wait))}]
-    set segments [list \
-        [list [expr {[measure::bit_index $times $t_pos] + $wait}] [expr {[measure::bit_index $times $t_neg] - 1}] $u_pos] \
-        [list [expr {[measure::bit_index $times $t_neg] + $wait}] [expr {[llength $times] - 1}] $u_neg]]
+    set segments [measure::dc_segments $times $t_pos $t_neg $wait $u_pos $u_neg]
     set results [measure::judge $outputs $segments]
     lassign $results positive negative
 

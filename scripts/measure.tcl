@@ -275,6 +275,18 @@ proc measure::worst_pct {results} {
     return [tcl::mathfunc::max {*}$worst]
 }
 
+# the two held inputs of a dc run, judged from wait clocks after each input change
+proc measure::dc_segments {times t_pos t_neg wait u_pos u_neg} {
+    if {![string is double -strict $wait] || $wait < 0 || $wait != round($wait)} {
+        error "wait = $wait is not a whole number of clocks"
+    }
+    set wait [expr {int(round($wait))}]
+    set change [bit_index $times $t_neg]
+    return [list \
+        [list [expr {[bit_index $times $t_pos] + $wait}] [expr {$change - 1}] $u_pos] \
+        [list [expr {$change + $wait}] [expr {[llength $times] - 1}] $u_neg]]
+}
+
 # first bit at or after time, or the bit count when there is none
 proc measure::bit_index {times time} {
     set index [lsearch -sorted -increasing -real -bisect $times $time]

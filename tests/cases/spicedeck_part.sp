@@ -1,0 +1,2 @@
+* a part read in by a bench
+r1 a b 1k

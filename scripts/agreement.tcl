@@ -131,14 +131,19 @@ proc agreement::model {arguments} {
     exec [info nameofexecutable] [file join $here modelrun.tcl] {*}$arguments >@ stdout 2>@ stderr
 }
 
-proc agreement::main {arguments} {
-    variable here
-    variable skip
+proc agreement::options {arguments} {
     if {[llength $arguments] != 6 || [lindex $arguments 0] ne "-mode" || [lindex $arguments 2] ne "-run"
             || [lindex $arguments 4] ne "-out" || [lindex $arguments 1] ni {fast slow}} {
         error "usage: agreement.tcl -mode fast|slow -run FOLDER -out FILE"
     }
-    lassign $arguments - mode - run out
+    return [dict create mode [lindex $arguments 1] run [lindex $arguments 3] out [lindex $arguments 5]]
+}
+
+proc agreement::main {arguments} {
+    variable here
+    variable skip
+    set given [options $arguments]
+    dict with given {}
 
     set required {vdd vddd tstop t_pos t_neg u_pos u_neg wait period t_edge}
     set params [measure::read_params [file join $run params.txt] $required]

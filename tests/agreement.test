@@ -127,6 +127,10 @@ test files-1.3 {a missing bit file fails} -body {
     agreement::read_bits [file join $scratch absent.bits]
 } -returnCodes error -match glob -result {cannot read *}
 
+test options-1.1 {mode, run folder and output file} -body {
+    agreement::options {-mode slow -run /runs/dc_slow -out /runs/dc_slow/agreement.txt}
+} -result {mode slow run /runs/dc_slow out /runs/dc_slow/agreement.txt}
+
 test main-1.1 {a run folder without parameters fails} -setup {
     file mkdir [file join $scratch empty]
 } -body {

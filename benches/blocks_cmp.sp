@@ -21,11 +21,16 @@ rinn inn_bench x2n 1k
 xp1 p1_bench 0 clocktrain td={half} per={period} amp={vdd}
 rp1 p1_bench p1 1k
 
-* the comparator, with the dac select and output buffer inputs on its outputs as estimated gate
-* and wire capacitance, its sr latch starting at d = 0 as in the modulator benches
+* the comparator loaded by the dac select and the output buffer, with phase 2 and the clock held low
+* since no dac switches here; its sr latch starts at d = 0 as in the modulator benches
 xcmp vdd 0 x2p x2n p1 d db comparator
-xwd d 0 cparasitic c=12f
-xwdb db 0 cparasitic c=9f
+vddd vddd 0 {vddd}
+rp2 0 p2 1k
+rclk 0 clk 1k
+xsel vdd 0 d db p2 selp selpb seln selnb dacsel
+xout vdd vddd 0 d clk dout clkd outbuf
+xwd d 0 cparasitic c=5f
+xwdb db 0 cparasitic c=5f
 .ic v(d)=0 v(db)={vdd}
 
 * wire loads of the modulator's top level

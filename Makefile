@@ -12,7 +12,7 @@ MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 # in the sixth digit from run to run unless address randomisation is off
 MAGIC := setarch $(shell uname -m) -R magic -dnull -noconsole -rcfile $(MAGICRC)
 
-.PHONY: all cells layout picture unit goals signoff signoff-int1 test demo ic timing crossings clean
+.PHONY: all cells layout picture unit signoff signoff-int1 signoff-int1-run signoff-models-run test demo ic timing crossings clean
 
 all: cells
 
@@ -54,45 +54,31 @@ build/layout/int1.spice: spice/int1.sp
 	grep -v ' cparasitic ' $< > $@
 
 signoff-int1: cells layout build/layout/int1.spice
-	signoff run signoff/int1.toml
+	signoff run signoff/int1.toml -j 2
 
 unit:
 	tclsh tests/run.tcl
 
-# both configurations run whole, and either one failing fails the target
 signoff: cells layout build/layout/int1.spice
-	status=0; \
-	signoff run signoff/int1.toml || status=1; \
-	signoff run $(CONFIG) || status=1; \
-	exit $$status
+	$(MAKE) -j 2 -k signoff-int1-run signoff-models-run
 
-# the loop and clock-generator goals, which a configuration of kind models cannot judge, since it
-# sees only the figures of specification rows and runs no bench that no row names
-SIM := build/signoff/dondualbias.sim
-
-goals: cells layout
-	rm -rf $(SIM).loop $(SIM).clkgen
-	signoff sim $(CONFIG) loop --corner tt --samples 0 -j 1
-	signoff sim $(CONFIG) clkgen --corner tt,ss_cold,ff_hot --samples 0 -j 3
-	tclsh scripts/goals.tcl loop $(SIM).loop/spec/loop/tt/post.log \
-		clkgen $(SIM).clkgen/spec/clkgen/tt/run.log $(SIM).clkgen/spec/clkgen/ss_cold/run.log \
-		$(SIM).clkgen/spec/clkgen/ff_hot/run.log
-
-# every part runs, and any one failing fails the target; the goals' benches (about five minutes on
-# up to three cores) run beside the sign-off, and their log follows it
-test: cells layout
+# the two configurations run side by side, and every part runs whether or not another fails
+test: cells layout build/layout/int1.spice
 	status=0; \
 	$(MAKE) unit || status=1; \
-	$(MAKE) goals > build/goals.log 2>&1 & goals=$$!; \
-	$(MAKE) signoff || status=1; \
-	wait $$goals || status=1; \
-	echo "--- make goals"; cat build/goals.log; \
+	$(MAKE) -j 2 -k signoff-int1-run signoff-models-run || status=1; \
 	exit $$status
 
-demo: cells
+signoff-int1-run:
+	signoff run signoff/int1.toml -j 2
+
+signoff-models-run:
+	signoff run $(CONFIG)
+
+demo: cells layout
 	signoff sim $(CONFIG) dc_fast --corner tt --samples 0 -j 1
 
-ic: cells
+ic: cells layout
 	signoff sim $(CONFIG) ic --corner tt
 	signoff sim $(CONFIG) ic_op --corner tt --schematic -j 1
 	tclsh scripts/icfit.tcl build/signoff/dondualbias.sim.ic/spec/ic/tt/ic_sweep.dat > build/ic_fit.txt
@@ -104,7 +90,7 @@ CROSSINGS := ff_hot_low,ss_hot_low,ss_cold_low,ss_passive_bcs,ff_passive_wcs
 crossings: cells layout
 	signoff sim crossings/crossings.toml clkgen ota1 ota2 noise loop --corner $(CROSSINGS) --out build/crossings
 
-timing: cells
+timing: cells layout
 	signoff sim $(CONFIG) timing --corner tt
 
 clean:

@@ -103,7 +103,7 @@ Findings
      - Each DC input lasted 200 clocks. After 64 clocks of settling and a 127-bit window, 10 positions were left, too few to see the pattern error of all 64 phases.
      - serious
      - Each input is held for at least 256 clocks, and the measurement fails when fewer than 64 positions are judged.
-     - dc_fast and dc_slow with the goals on positions_pos and positions_neg of the sign-off configuration (pending while the dc transients stop early), and the measurement tests (a run with 200-clock inputs must fail).
+     - dc_fast and dc_slow with the project's own rows on positions_pos and positions_neg at every corner and mismatch sample, and the measurement tests (a run with 200-clock inputs must fail).
    * - S2
      - The SNDR tone was not fixed.
      - A free tone can put a harmonic above the band edge, where SNDR does not count it. A 1.5 kHz tone in fast-scan mode has its third harmonic at 4.5 kHz, outside the 4 kHz band.
@@ -131,7 +131,7 @@ R14 to R18 come from reading the netlists and waveforms of the first built modul
      - tt, fast-scan, +0.25 FS: with Cd2's top plates on int2's summing nodes, x2 stepped by ±0.118 V in every φ1, both integrators railed and the worst sinc2 window was 6.0 to 7.1% FS.
      - serious
      - Cd2's top plates sit on Cs2's switched top plates (VCM in φ1, the summing node in φ2), so Cd2 is emptied in φ1 and gives its charge only in φ2.
-     - The loop bench, which fits a1, a2 and b2 from the integrator outputs of the whole modulator in each mode and checks that x2 holds still in φ1 (goals of the sign-off configuration, checked by ``make goals`` in the test command since the sign-off cannot judge them), and the dc rows.
+     - The loop bench, which fits a1, a2 and b2 from the integrator outputs of the whole modulator in each mode and checks that x2 holds still in φ1 (the project's own rows loop_a1_fast to loop_x2_hold_slow at tt in the sign-off configuration), and the dc rows.
    * - R15
      - The transient step control was blind and its integration method rang.
      - Every whole-modulator run stopped with "timestep too small" before its judged windows. The default chgtol ignored the charge of most nodes, and the trapezoidal rule left the femtosecond internal nodes of the MOS models ringing.
@@ -156,3 +156,61 @@ R14 to R18 come from reading the netlists and waveforms of the first built modul
      - serious
      - A non-overlap generator of short-channel gates whose delay is set by a few loaded stages, with no middle node left floating.
      - The clock-generator bench, which prints the non-overlap and the largest excursion of any internal node beyond the rails at each corner, and the dc_fast run at ff_hot reaching its end.
+
+Findings on the corners landing
+-------------------------------
+
+R19 to R25 come from reading the landed configuration, the sign-off tool's source and the timing record, and from running the int1 sign-off and two whole-modulator runs on a clean clone.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 14 26 6 28 22
+
+   * -
+     - Finding
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - R19
+     - The rest of the specification would push CI against its limit.
+     - The landed CI took 83 to 86 minutes on 8 cores. The three toggle runs started last by row order and left five cores idle for the last 20 minutes, and a separate agreement bench would have added six whole-modulator runs (about 7,800 CPU seconds).
+     - serious
+     - The locked rows stand longest run first, the dc runs print the agreement themselves (model_agreement_fast and model_agreement_slow on dc_fast.gap_pct and dc_slow.gap_pct), and the two configurations run side by side.
+     - *Timing record*, wall time of the whole CI on a clean clone.
+   * - R20
+     - The loop, clock-generator and position goals were 'tool:' rows.
+     - A goal in a configuration of kind models sees only the figures of specification rows, so fifteen goals were judged by a make target of the project's own and listed as tool faults.
+     - minor
+     - The project's own rows in the sign-off configuration: loop coefficients and the hold of x2 at tt, the clock generator's excursion and non-overlap at every corner, and the judged positions of both dc inputs at every corner and mismatch sample. The goals target is gone.
+     - The sign-off run, which runs and judges those rows.
+   * - R21
+     - The drawn integrator was simulated after extraction only for its input capacitance.
+     - In φ1 each input sees only Cs1, whose top plates sit on VCM, so a drawn int1 with its Ci1 halves crossed would pass every row of its configuration.
+     - serious
+     - A transient of the extracted int1 with OTA1 biased, bench phases through real edges and the Cs2 load, 32 clocks in each mode with the DAC alternating. It prints the per-clock gain (0.2 within 3%) and the settling of the output at the end of φ2 at every corner.
+     - The int1 configuration's clock bench rows at every corner, and its planted layout faults.
+   * - R22
+     - The model part of a dc run could void its met transistor rows.
+     - A command bench is one run, so a time-out or an error line in the model part would take err_pct, power_uw and the positions with it.
+     - serious
+     - The transistor deck's output is passed on and its figures printed first. The model part runs after it under its own limit of 900 s, with its logs in the run folder, and where it stops the run prints one line naming the stop and no gap_pct.
+     - The dc rows and the agreement rows in the sign-off run, and the timing record.
+   * - R23
+     - The agreement rows would pass with the ideal loop equations in place of the model.
+     - The transistors' windows lie within 0.15% FS and the ideal loop's pattern error within 0.19% FS, so an ideal model lands within 0.34% FS of the transistors, inside the 0.5% FS limit.
+     - serious
+     - The dc decks also save x1 and x2, and at each nominal run the model replays the transistors' own inputs, decisions and states one clock at a time with its noise off. The run prints increment_gap_mv, the rms difference of the next x1 and x2 of model and transistors, which the project's own rows bound.
+     - increment_gap_fast and increment_gap_slow at every corner, and the model's tests with a known offset.
+   * - R24
+     - A command bench loses checks that the sign-off applies to a plain deck.
+     - A block bench that measures each mode in turn keeps the fast-scan GBW when the slow-scan measure fails, and the model would run slow-scan mode with ten times its GBW.
+     - serious
+     - Every block bench unlets each measured name before its measure, and the command fails when a name is missing afterwards. The dc runs' command fails on an initial condition on a missing node, an analysis at another temperature or a failed measure in its ngspice log.
+     - The block benches' own failure in the sign-off run, and the tests of the deck reader.
+   * - R25
+     - The CPU schedule left out the block benches and the fault stage, and CI cannot finish on fewer cores.
+     - The measured runs add up to about 31,000 CPU seconds, so on 2 cores CI needs over four hours and is stopped with no verdict.
+     - minor
+     - Lean block benches of the OTA and the comparator alone, the int1 configuration beside the models configuration, the block benches and the fault stage in the timing record, and ``.ci/run`` stops at once with a plain message on a machine with fewer than 8 cores.
+     - *Timing record*.

@@ -276,3 +276,29 @@ It is the low-supply latch resolution of the slow-scan supply ramp (above), met 
 Copies cut to the ramp and a brown-out 2 us after it, in both modes at tt, ss_cold and ff_hot: with the 25 ns slow-scan limit ss_cold stopped at the same instant and tt and ff_hot ran through; with the fast-scan limit of 12.2 ns in both modes all six ran through, ss_cold and ff_hot with one to three recovered Newton failures.
 The start-up bench now limits its slow-scan steps to 12.2 ns, as in fast-scan mode, which adds points between the slow-scan edges; the dc and toggle benches start at full supply and keep their limits.
 With it the whole start-up bench (``signoff sim`` at tt, ss_cold and ff_hot, commit 0906263) ran to its end at each corner: 29.4 / 15.2 mV at tt, 26.2 / 15.6 mV at ss_cold and 39.4 / 18.1 mV at ff_hot (fast / slow), against 29.4 / 15.2 and 39.4 / 18.1 mV with the 25 ns limit at tt and ff_hot.
+
+Coupling offset of the drawn first integrator
+---------------------------------------------
+
+The int1_clock bench, which clocks the extracted first integrator with OTA1 biased, found that the drawn int1 adds about -2.1 mV to x1 each clock, about -10.5 mV referred to the input at tt, -8.8 mV at ss_cold and -12.6 mV at ff_hot, most of the 15 mV DC error budget.
+Its extracted netlist holds 7.3 fF from selnb to the p-side Cs1 top plate and 7.3 fF from p2eb to the n-side top plate, against 0.06 fF and none on the opposite sides, 2.2 fF from selnb to sump, and 4.3 fF from the p-side bottom plate to the n-side top plate against 0.47 fF mirrored.
+The same coupling splits the per-clock gain into 0.2007 and 0.2040 on alternate clocks, which leaves 0.6% of the 3% that the gain rows allow at ff_hot.
+The modulator's dc rows simulate the schematic integrator network with the extracted OTA, so they do not see this offset.
+The cause is routing: the select and early-phase lines pass over one side's top plate and not the other's.
+The fix, mirror-image routing of the switch lines with the top plates and summing nodes shielded, is not in the layout yet and stands on the pending list.
+
+Input change at the end of phase 1
+----------------------------------
+
+The dc benches change their input at the falling edge of the clock, which the clock generator turns into the end of phase 1 a few nanoseconds later, so Cs1 opens while the input source is partway through its 2 ns edge.
+The clock before the change therefore integrates an input that neither the bench nor the model knows: replayed with the ideal loop equations, that clock's x1 increment was 46 mV off in both modes, where every other clock was within 1 mV.
+The sinc2 figures are unaffected, since judged windows begin 16 clocks after the change.
+The increment replay leaves that one clock out and compares every other clock from the 16th.
+
+A planted fault that the block benches could not measure
+--------------------------------------------------------
+
+The first choice for the model's planted fault was OTA1's tail source drawn at the size of its mirror's diode (2/2 um for 16/2 um), an eighth of its current in both modes.
+The block benches then stopped in the fast-scan OTA1 deck, because the output common mode still moved 14 mV over the last two clocks of their settling transient, against the 5 mV that the bench requires before it holds the network for AC and noise.
+A fault that stops a bench is no catch, so the planted fault is now OTA1's fast-scan bias branch drawn with 3 of its 30 fingers, 2.5 of 16 current units in fast-scan mode.
+The block benches measure it (3.80 MHz GBW and 2.23 V/us slew in fast-scan mode at tt, against 15.4 MHz and 14.1 V/us), and the model gives 76.3 dB fast-scan SNDR at tt, below the 78 dB row, while slow-scan mode keeps 88.0 dB.

@@ -136,7 +136,18 @@ array set unit_top    {A sump B sumn a topp b topn D vss}
 array set unit_bottom {A outp B outn a botp b botn D vss}
 
 set int1_ports {vdd vss inp inn outp outn vcm refp refn iref p1 p1b p1e p1eb p2 p2b p2e p2eb selp selpb seln selnb}
-set int1_nets [concat $int1_ports {sump sumn topp topn botp botn cmc cmref}]
+
+# spine lines left to right, shield lines on vss
+# The clock and select lines stay left of the plates and summing nodes and span the whole stack,
+# so the tracks of a p and an n net cross the same ones and no clock track passes under a plate or
+# summing-node line. The other lines span only their own tracks, which keeps the inputs light.
+# Shields also keep the clocks off cmc, which has no dc path.
+set spine_order {
+    vdd inp inn vss outp outn vcm cmref cmc iref refp refn shield
+    p1 p1b p2 p2b p1e p1eb p2e p2eb selp selpb seln selnb shield
+    botp shield botn shield topp shield topn shield sump shield sumn shield
+}
+set spine_whole {p1 p1b p2 p2b p1e p1eb p2e p2eb selp selpb seln selnb}
 
 set track_pitch 0.8
 set spine_pitch 1.0
@@ -794,11 +805,17 @@ proc caparray {} {
     }
 
     # exits: column, unit row of the first via, net on top, net below
-    set upward {8 1 sump 7 2 sumn 3 3 topp 4 4 topn}
+    # The tracks above the array run in mirrored pairs between vss shields, which have no exit.
+    set upward {- - shield 3 3 topp 4 4 topn - - shield 8 1 sump 7 2 sumn - - shield}
     set downward {9 0 vss 8 6 outp 7 4 outn 4 3 botn 3 4 botp}
     set tracks {}
     set ty [expr {$top + $plate + 3.5}]
     foreach {i j net} $upward {
+        if {$net eq "shield"} {
+            lappend tracks $net $ty
+            set ty [expr {$ty + 1.0}]
+            continue
+        }
         set x [expr {$i * $p}]
         dot via6 $x [expr {$j * $p}] 1.9
         vwire metal7 $x [expr {$j * $p - 1.1}] [expr {$ty + 2.3}] 2.2
@@ -821,6 +838,10 @@ proc caparray {} {
 
     set edge [expr {$right + $plate + 2.0}]
     foreach {i j net} [concat $upward $downward] {net ty} $tracks {
+        if {$net eq "shield"} {
+            hwire metal4 $ty [expr {2 * $p}] $edge 0.3
+            continue
+        }
         hwire metal4 $ty [expr {$i * $p - 0.25}] $edge 0.3
         pin $net metal4 [expr {$edge - 0.2}] $ty
     }
@@ -830,20 +851,30 @@ proc caparray {} {
 }
 
 # the ten switches stacked, their tracks carried to one edge
+# A vss shield runs between neighbours and at both ends, since the top track of one switch (a gate
+# line) would otherwise run beside the bottom track of the next (a top plate) all the way to the
+# spine, and every input or plate track then has the same neighbours.
 proc switch_stack {} {
     global switches leaf_tracks leaf_edge cell_box
     load switches -silent
     lassign $cell_box(tgate) x1 y1 x2 y2
-    set y [expr {-$y1}]
+    set gap 1.6
+    set y [expr {$gap - $y1}]
     set tracks {}
     foreach {name a b en enb} $switches {
+        set sy [expr {$y + $y1 - $gap / 2.0}]
+        hwire metal4 $sy -1.0 $leaf_edge(tgate) 0.3
+        lappend tracks shield $sy
         getcell tgate child 0 0 parent 0um ${y}um
         set map [dict create A $a B $b EN $en ENB $enb VDD vdd VSS vss]
         foreach {net ty} $leaf_tracks(tgate) {
             lappend tracks [dict get $map $net] [expr {$y + $ty}]
         }
-        set y [expr {$y + $y2 - $y1 + 1.0}]
+        set y [expr {$y + $y2 - $y1 + $gap}]
     }
+    set sy [expr {$y + $y1 - $gap / 2.0}]
+    hwire metal4 $sy -1.0 $leaf_edge(tgate) 0.3
+    lappend tracks shield $sy
     set leaf_tracks(switches) $tracks
     set leaf_edge(switches) $leaf_edge(tgate)
     finish switches
@@ -858,8 +889,9 @@ proc finish {cell} {
 }
 
 # int1: leaves stacked, every port track carried right to a metal5 spine line of its net
+# Shield tracks run on under every spine line and meet vss and the shield lines.
 proc int1 {} {
-    global int1_nets int1_ports leaf_tracks leaf_edge spine_pitch cell_box
+    global int1_ports spine_order spine_whole leaf_tracks leaf_edge spine_pitch cell_box
     load int1 -silent
     set stack {
         caparray {}
@@ -885,23 +917,43 @@ proc int1 {} {
         }
         set y [expr {$y + $y2 + 4.0}]
     }
-    set x0 [expr {$right + 2.0}]
+
+    set x [expr {$right + 2.0}]
     set spine {}
-    set i 0
-    foreach net $int1_nets {
-        dict set spine $net [expr {$x0 + $i * $spine_pitch}]
-        incr i
+    set shields {}
+    foreach net $spine_order {
+        if {$net eq "shield"} {
+            lappend shields $x
+        } else {
+            dict set spine $net $x
+        }
+        set x [expr {$x + $spine_pitch}]
     }
+    set far [expr {$x - $spine_pitch + 0.5}]
+
     set reach {}
+    set low Inf
+    set high -Inf
     foreach {net ty edge} $joins {
+        set low [expr {min($low, $ty)}]
+        set high [expr {max($high, $ty)}]
+        if {$net eq "shield"} {
+            hwire metal4 $ty [expr {$edge - 0.3}] $far 0.3
+            foreach sx [concat [dict get $spine vss] $shields] { dot via4 $sx $ty 0.2 }
+            continue
+        }
         set sx [dict get $spine $net]
         hwire metal4 $ty [expr {$edge - 0.3}] [expr {$sx + 0.25}] 0.3
         dot via4 $sx $ty 0.2
         dict lappend reach $net $ty
     }
-    dict for {net ys} $reach {
-        set ys [lsort -real $ys]
-        vwire metal5 [dict get $spine $net] [expr {[lindex $ys 0] - 0.3}] [expr {[lindex $ys end] + 0.3}] 0.4
+    dict for {net sx} $spine {
+        set ys [lsort -real [dict get $reach $net]]
+        if {$net in $spine_whole} { set ys [list $low $high] }
+        vwire metal5 $sx [expr {[lindex $ys 0] - 0.3}] [expr {[lindex $ys end] + 0.3}] 0.4
+    }
+    foreach sx $shields {
+        vwire metal5 $sx [expr {$low - 0.3}] [expr {$high + 0.3}] 0.4
     }
     foreach net $int1_ports {
         set ys [lsort -real [dict get $reach $net]]

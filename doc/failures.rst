@@ -284,8 +284,10 @@ The int1_clock bench, which clocks the extracted first integrator with OTA1 bias
 Its extracted netlist holds 7.3 fF from selnb to the p-side Cs1 top plate and 7.3 fF from p2eb to the n-side top plate, against 0.06 fF and none on the opposite sides, 2.2 fF from selnb to sump, and 4.3 fF from the p-side bottom plate to the n-side top plate against 0.47 fF mirrored.
 The same coupling splits the per-clock gain into 0.2007 and 0.2040 on alternate clocks, which leaves 0.6% of the 3% that the gain rows allow at ff_hot.
 The modulator's dc rows simulate the schematic integrator network with the extracted OTA, so they do not see this offset.
-The cause is routing: the select and early-phase lines pass over one side's top plate and not the other's.
-The fix, mirror-image routing of the switch lines with the top plates and summing nodes shielded, is not in the layout yet and stands on the pending list.
+The cause was routing: each switch's gate track ran about 160 um beside the next switch's top-plate track, so selnb and p2eb lay beside one top plate only, and the spine and the tracks above the array put sumn beside topp with nothing mirrored beside topn.
+The layout now has a VSS shield track between neighbouring switches and at both ends of the stack, the clock and select lines on one side of the spine with a shield beside each plate and summing-node line, and the tracks above the array ordered topp, topn, sump, sumn between shields.
+Those couplings are now 0.12 to 0.20 fF and alike on both sides, and a first version without the shield between p1 and cmc, which coupled 30 fF and moved the output common mode by 286 mV, was not kept.
+In int1_clock runs of the redrawn integrator the offset referred to the input is +0.07 to +0.16 mV at tt, ss_cold and ff_hot, the alternate-clock gain split is 0.20000 to 0.20013, cin_match is 0.15 to 0.17% (0.07 to 0.08% before) and the area 89,567 um2; DRC is clean, LVS matches and both planted layout faults are still caught (``signoff run signoff/int1.toml`` in a copy of the tree).
 
 Input change at the end of phase 1
 ----------------------------------

@@ -170,3 +170,75 @@ Sign-off runs of commits 5e3717b and 0906263
 Seconds per run in the run of 5e3717b: dc_fast 1058 to 1209, dc_slow 1300 to 1432, toggle 1938 to 2021, start-up 1432 and 1470 (ss_cold stopped after 651), ota1 103 to 244, ota2 60 to 62, noise 37 to 39, loop 197.
 The dc runs are about 40% shorter than in the run of commit 0f879c4, which had a diagnostic run beside it; the latch did not add time points a clock (timing bench above), so most of that difference is likely the load, whose effect was not measured apart.
 The toggle runs, started about 40 minutes in by the rows' order, set the end, and the 14 dc runs carry 61% of the CPU time; those two benches hold CI above the 30-minute aim, and on a 2-core machine it would take about four hours.
+
+
+Sign-off run with the model, commit 1b8f0bf
+-------------------------------------------
+
+``.ci/run`` in a fresh clone of commit 1b8f0bf with an empty HOME and CI=true, 8 cores, the first with the model, its block benches, the agreement inside the dc runs, the int1 clock bench and the locked rows in their new order.
+It took 5866 s (97.8 minutes) of wall time: the unit tests 35 s, the int1 configuration 6 minutes beside the models configuration (its spec check 294 s with ``-j 2``, its two planted faults 363 s), and the models configuration's spec check 5533 s and its fault stage 294 s.
+It did not run alone: for about its first 55 minutes simulations of the int1 layout (one or two ngspice runs of the int1_clock bench and one int1 sign-off with ``-j 2``) ran beside it in another folder, and the int1 configuration's own runs shared the cores for its first 6 minutes, so ten or more simulations shared the 8 cores for most of the first hour.
+A run of CI with nothing else on the machine was not made; the timing bench was not rerun either.
+
+.. list-table::
+   :header-rows: 1
+
+   * - bench
+     - runs
+     - seconds per run
+     - seconds in all
+   * - toggle
+     - 3
+     - 2786 to 3038
+     - 8811
+   * - dc_slow
+     - 7
+     - 1863 to 2173, its model part (block benches, model, replay) included at the three nominal runs
+     - 14362
+   * - startup
+     - 3
+     - 2059 to 2112
+     - 6267
+   * - dc_fast
+     - 7
+     - 1297 to 1541, model part included
+     - 9719
+   * - model
+     - 3
+     - 134 to 141
+     - 410
+   * - ota1
+     - 3
+     - 132 to 311
+     - 575
+   * - ota2
+     - 3
+     - 76 to 79
+     - 231
+   * - noise
+     - 3
+     - 44 to 48
+     - 138
+   * - loop
+     - 1
+     - 222
+     - 222
+   * - clkgen
+     - 3
+     - 12 to 15
+     - 40
+   * - int1_clock (int1 configuration)
+     - 3
+     - 124 to 168
+     - 460
+
+The seconds of a run are read from the times of the first and the last file written in its folder.
+The runs add up to about 41,200 seconds, against about 31,000 measured for the landed configuration.
+The dc, toggle and start-up runs took 30 to 50% longer than in the run of commit 5e3717b, which had almost nothing beside it; the model part adds only about 90 s to a nominal dc run (89 s at dc_fast tt: block benches about 60 s, the model on the dc inputs and the replay about 30 s), so most of the difference is the load beside the run, which was not measured apart.
+With the toggle rows first, the toggle runs no longer set the end: the last runs were the four dc_fast mismatch samples, which the rows' order starts after every nominal dc run, about 70 minutes in, and for their last 22 minutes four cores stood idle beside them.
+
+The block benches take about 60 CPU seconds a corner for both modes, and the model bench 134 to 141 s: block benches about 55 s, 2^20 fast-scan clocks of the model in Icarus 20 to 30 s and their FFT about 30 s (about 600 MB), and 2^18 slow-scan clocks and their FFT about 15 s (runs of the model bench through ``signoff sim`` at each corner, one idle core).
+
+CI needs 8 cores: the measured runs hold about 41,000 CPU seconds, 86 minutes of 8 cores before any fault, so on 6 cores CI would come to about 120 minutes, and on 2 cores it would take about six hours.
+``.ci/run`` therefore stops at once with a plain message on a machine with fewer than 8 cores.
+The 30-minute aim of the specification is not met: the 14 dc runs hold 58% of the CPU time and the toggle runs 21%.

@@ -177,7 +177,7 @@ R19 to R25 come from reading the landed configuration, the sign-off tool's sourc
      - The landed CI took 83 to 86 minutes on 8 cores. The three toggle runs started last by row order and left five cores idle for the last 20 minutes, and a separate agreement bench would have added six whole-modulator runs (about 7,800 CPU seconds).
      - serious
      - The locked rows stand longest run first, the dc runs print the agreement themselves (model_agreement_fast and model_agreement_slow on dc_fast.gap_pct and dc_slow.gap_pct), and the two configurations run side by side.
-     - *Timing record*, wall time of the whole CI on a clean clone.
+     - *Timing record*: the CI of commit 1b8f0bf took 98 minutes on 8 cores with other simulations beside it for its first hour; a run with nothing beside it was not made.
    * - R20
      - The loop, clock-generator and position goals were 'tool:' rows.
      - A goal in a configuration of kind models sees only the figures of specification rows, so fifteen goals were judged by a make target of the project's own and listed as tool faults.
@@ -189,19 +189,19 @@ R19 to R25 come from reading the landed configuration, the sign-off tool's sourc
      - In φ1 each input sees only Cs1, whose top plates sit on VCM, so a drawn int1 with its Ci1 halves crossed would pass every row of its configuration.
      - serious
      - A transient of the extracted int1 with OTA1 biased, bench phases through real edges and the Cs2 load, 32 clocks in each mode with the DAC alternating. It prints the per-clock gain (0.2 within 3%) and the settling of the output at the end of φ2 at every corner.
-     - The int1 configuration's clock bench rows at every corner, and its planted layout faults.
+     - The int1 configuration's clock bench rows (gain, settling and output common mode in each mode) at every corner, and its planted layout faults, a left-out Cs1 unit and the Ci1 halves crossed, the second caught by gain_fast with every input-capacitance row passing.
    * - R22
      - The model part of a dc run could void its met transistor rows.
      - A command bench is one run, so a time-out or an error line in the model part would take err_pct, power_uw and the positions with it.
      - serious
      - The transistor deck's output is passed on and its figures printed first. The model part runs after it under its own limit of 900 s, with its logs in the run folder, and where it stops the run prints one line naming the stop and no gap_pct.
-     - The dc rows and the agreement rows in the sign-off run, and the timing record.
+     - The dc rows and the agreement rows in the sign-off run of commit 1b8f0bf, where the model part took about 90 s of each nominal dc run and printed gap_pct at every corner, and the timing record.
    * - R23
      - The agreement rows would pass with the ideal loop equations in place of the model.
      - The transistors' windows lie within 0.15% FS and the ideal loop's pattern error within 0.19% FS, so an ideal model lands within 0.34% FS of the transistors, inside the 0.5% FS limit.
      - serious
      - The dc decks also save x1 and x2, and at each nominal run the model replays the transistors' own inputs, decisions and states one clock at a time with its noise off. The run prints increment_gap_mv, the rms difference of the next x1 and x2 of model and transistors, which the project's own rows bound.
-     - increment_gap_fast and increment_gap_slow at every corner, and the model's tests with a known offset.
+     - increment_gap_fast and increment_gap_slow at every corner (0.23 to 0.32 mV in the sign-off run of commit 1b8f0bf, where a model with 3 mV of OTA1 offset gave 0.63 to 0.65 mV at tt and one with the slow-scan time constant in fast-scan mode 128 mV), and the model's tests with a known offset.
    * - R24
      - A command bench loses checks that the sign-off applies to a plain deck.
      - A block bench that measures each mode in turn keeps the fast-scan GBW when the slow-scan measure fails, and the model would run slow-scan mode with ten times its GBW.

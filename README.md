@@ -13,16 +13,20 @@ Both integrators are bottom-plate sampled with Cs/Ci = 0.2 in cap_cmim (Cs1 = 1 
 
 ## Results
 
-The figures below come from one whole sign-off run (`.ci/run` in a fresh clone of commit 0906263 of this tree with an empty HOME, 8 cores, 86 minutes of wall time, with three start-up runs of `signoff sim` beside it for 41 of those minutes, and then the crossing runs of two benches and `make ic` on two cores for 17 more). The commits after it changed only the documents. Every transistor figure is a simulation of the schematic netlists, with the drawn OTA, CMFB and transmission gates simulated from their capacitance-only extractions. Every one of its 20 whole-modulator runs reached its end.
+The figures below come from one whole sign-off run (`.ci/run` in a fresh clone of commit 1b8f0bf of this tree with an empty HOME, 8 cores, 98 minutes of wall time, with simulations of the int1 layout beside it for about its first 55 minutes). It ended SIGNOFF PASS for int1 and SIGNOFF OPEN for the modulator, whose only failures are the pending sinc3 and flow rows. Every transistor figure is a simulation of the schematic netlists with the drawn OTA, CMFB and transmission gates simulated from their capacitance-only extractions. Model figures come from the real-number model with its parameters from the block benches of the same corner. Every one of the 20 whole-modulator runs reached its end. The int1 layout was redrawn after that run (commit f645c2f); its own sign-off was rerun on the final tree (below), and the modulator's runs do not include the int1 layout.
 
-| row | limit | tt | ss_cold | ff_hot | bench |
+| row | limit | tt | ss_cold | ff_hot | bench, source |
 |---|---|---|---|---|---|
-| sinc2 DC error, fast-scan | 1% FS | 0.098 | 0.098 | 0.146 | dc_fast |
-| sinc2 DC error, slow-scan | 1% FS | 0.098 | 0.049 | 0.098 | dc_slow |
-| sinc2 DC error, fast-scan, 4 mismatch samples at tt | 1% FS | 0.049 to 0.244 |  |  | dc_fast |
-| sinc2 DC error, slow-scan, 4 mismatch samples at tt | 1% FS | 0.098 to 0.195 |  |  | dc_slow |
-| power, fast-scan | 400 uW | 231.8 |  |  | dc_fast |
-| power, slow-scan (stretch 30 uW) | 50 uW | 21.4 |  |  | dc_slow |
+| sinc2 DC error, fast-scan | 1% FS | 0.098 | 0.098 | 0.146 | dc_fast, transistors |
+| sinc2 DC error, slow-scan | 1% FS | 0.098 | 0.049 | 0.098 | dc_slow, transistors |
+| sinc2 DC error, fast-scan, 4 mismatch samples at tt | 1% FS | 0.049 to 0.244 |  |  | dc_fast, transistors |
+| sinc2 DC error, slow-scan, 4 mismatch samples at tt | 1% FS | 0.098 to 0.195 |  |  | dc_slow, transistors |
+| power, fast-scan | 400 uW | 231.8 |  |  | dc_fast, transistors |
+| power, slow-scan (stretch 30 uW) | 50 uW | 21.4 |  |  | dc_slow, transistors |
+| model against transistors, mean sinc2 gap, fast-scan | 0.5% FS | 0.022 | 0.007 | 0.028 | dc_fast, model and transistors |
+| model against transistors, mean sinc2 gap, slow-scan | 0.5% FS | 0.011 | 0.011 | 0.003 | dc_slow, model and transistors |
+| model SNDR, -6 dBFS, 1 Hz to 4 kHz (stretch 84 dB) | 78 dB | 88.7 | 89.3 | 87.8 | model |
+| model SNDR, -6 dBFS, 1 Hz to 500 Hz | 78 dB | 87.8 | 88.4 | 86.9 | model |
 | OTA1 DC gain, fast / slow | 66 dB | 100.9 / 104.8 | 101.0 / 104.9 | 100.3 / 105.8 | ota1, extracted OTA |
 | OTA1 phase margin, fast / slow | 50 deg | 63.4 / 55.7 | 53.8 / 57.6 | 60.7 / 55.2 | ota1, extracted OTA |
 | OTA1 common-mode margin, fast / slow | 50 deg | 62.7 / 54.5 | 70.7 / 56.9 | 57.8 / 53.0 | ota1, extracted OTA |
@@ -35,38 +39,49 @@ The figures below come from one whole sign-off run (`.ci/run` in a fresh clone o
 | common-mode error after start-up, slow-scan | 50 mV | 15.2 | 15.6 | 18.1 | startup |
 | sinc2 error 256 clocks after a mode change, to slow / to fast | 1% FS | 0.000 / 0.049 | 0.000 / 0.049 | 0.049 / 0.049 | toggle |
 
-The comparator's output latch now has no stacked node, which carried dc_slow at tt to its end, and the start-up bench's slow-scan steps are limited to 12.2 ns, since with 25 ns its ramp stopped at ss_cold (Design failures, Start-up ramp through the output latch). The model, agreement, sinc3 and flow rows are not built yet and are on the pending list. The drawn first integrator passes its own sign-off (DRC, LVS and its input-capacitance rows, signoff/int1.toml), and both planted faults (Miller capacitors, a left-out Cs1 unit) are caught.
+The project's own rows of the same run, each met:
+
+| row | bound | tt | ss_cold | ff_hot | bench |
+|---|---|---|---|---|---|
+| model replay, rms increment gap of x1 and x2, fast / slow | 0.5 mV | 0.26 / 0.28 | 0.23 / 0.25 | 0.29 / 0.32 | dc_fast, dc_slow |
+| sinc2 window positions judged, +0.25 / -0.5 FS, every corner and sample | 64 | 66 / 69 | 66 / 69 | 66 / 69 | dc_fast, dc_slow |
+| a1, a2, b2 fast-scan | 0.2 and 0.08 within 3% | 0.20019, 0.20113, 0.08025 |  |  | loop |
+| a1, a2, b2 slow-scan | 0.2 and 0.08 within 3% | 0.20015, 0.20133, 0.08026 |  |  | loop |
+| x2's movement in phase 1, fast / slow | 5 mV | 1.09 / 1.18 |  |  | loop |
+| clock non-overlap, smallest of both edges and rates | 5 to 10 ns | 6.73 | 7.63 | 6.43 | clkgen, schematic |
+| largest excursion of a clock-generator net beyond the rails | 300 mV | 55 | 54 | 44 | clkgen, schematic |
+
+All four planted faults were caught: the Miller capacitors (ota1_pm_fast), OTA1's fast-scan bias branch with 3 of its 30 fingers (model_sndr_fast, 76.3 dB at tt in a bench run), and in the int1 configuration a left-out Cs1 unit (cin_match) and the Ci1 halves crossed (gain_fast). The decimator, its bench and flow, the logic fault and the datasheet are on the pending list.
+
+The extracted integrator clocked in each mode (int1 configuration, `signoff run signoff/int1.toml` on commit f645c2f in a copy of the tree, SIGNOFF PASS): per-clock gain 0.20006 to 0.20013, settling at most 0.235 mV fast and 0.034 mV slow over the last tenth of phase 2, output common mode within 46.6 mV of VCM, cin_match 0.15 to 0.17%, offset referred to the input +0.07 to +0.16 mV at the three corners. The layout before it carried -8.8 to -12.6 mV of offset from switch lines coupled onto one side's top plates (*Design failures*, Coupling offset of the drawn first integrator).
 
 These figures come from the blocks' own benches, run through `signoff sim` at tt outside the sign-off run:
 
 | block | figure | value | run |
 |---|---|---|---|
+| OTA1 in its phase-2 network | GBW, slew (differential), fast / slow | 15.4 MHz, 14.1 V/us / 1.70 MHz, 0.80 V/us | blocks bench, tt, extracted OTA |
+| OTA2 in its phase-2 network | GBW, slew, fast / slow | 9.5 MHz, 6.5 V/us / 0.89 MHz, 0.39 V/us | same |
+| OTA1 | white noise, flicker corner, fast / slow | 33 nV/rtHz, 26 kHz / 109 nV/rtHz, 3.4 kHz | same |
+| comparator | offset and hysteresis | below the 0.13 mV step of the bench's fine ramp in both modes | same |
 | IC fit | Ispec per square, n (NMOS / PMOS) | 281 nA, 1.34 / 117 nA, 1.53 | ic bench, tt |
 | OTA1 | input-pair IC, fast / slow | 1.60 to 1.63 / 0.095 to 0.108 | operating point of OTA1 in the whole modulator, tt (ic_op bench) |
-| loop | a1, a2, b2 fast-scan | 0.20019, 0.20113, 0.08025 | loop bench, tt, x2 held within 1.09 mV in phase 1 |
-| loop | a1, a2, b2 slow-scan | 0.20015, 0.20133, 0.08026 | same, x2 held within 1.18 mV |
-| clkgen | non-overlap, tt / ss_cold / ff_hot | 6.73 / 7.63 / 6.43 ns (smallest of both edges and rates) | clkgen bench, each output loaded by its fanout |
-| clkgen | largest excursion of any net beyond the rails | 44 to 55 mV over the corners | same |
-| clkgen | VDD current at tt, 2.048 MHz / 250 kHz | 8.67 / 1.06 uA | same |
 | modulator | slow-scan power held at fast-scan bias | 194.8 uW | dc_slow, tt, second transient, in the sign-off run above |
 
-The loop and clock-generator figures are from `make goals` in that same run (loop with the extracted OTA, clock generator on its schematic). The IC figures are from `make ic` at commit 26e354e (schematic OTA in the ic_op bench); an earlier record of the same fit read 270 nA and 1.32 for the NMOS, and what moved it was not looked into.
+The IC figures are from `make ic` at commit 26e354e (schematic OTA in the ic_op bench); an earlier record of the same fit read 270 nA and 1.32 for the NMOS, and what moved it was not looked into.
 
 ## Getting started
 
-The project needs ngspice 45, xschem, Magic, netgen, KLayout, tclsh 8.6 with tcllib, GNU make, setarch (util-linux), the IHP SG13G2 kit under `$PDK_ROOT` (default /opt/pdk) and `signoff`, the sign-off command of this project's flow. Only a last line of `SIGNOFF PASS` from `signoff run` is signed off; `SIGNOFF OPEN` means every failure is on the pending list.
+The project needs ngspice 45, xschem, Magic, netgen, KLayout, Icarus Verilog, tclsh 8.6 with tcllib, GNU make, setarch and timeout (util-linux, coreutils), the IHP SG13G2 kit under `$PDK_ROOT` (default /opt/pdk) and `signoff`, the sign-off command of this project's flow. Only a last line of `SIGNOFF PASS` from `signoff run` is signed off; `SIGNOFF OPEN` means every failure is on the pending list.
 
-Run the whole modulator in fast-scan mode with DC inputs of +0.25 and -0.5 FS at the typical corner, one simulation of about 30 CPU minutes. It prints the worst sinc2 error of each input, the mean sinc2 output of each input and the power:
+Run the whole modulator in fast-scan mode with DC inputs of +0.25 and -0.5 FS at the typical corner, one simulation of about 20 CPU minutes, followed by the block benches and the real-number model on the same inputs (about a minute). It prints the worst sinc2 error of each input, the mean sinc2 output of each input, the power, the gap between the mean sinc2 outputs of model and transistors, and the model's replay of the transistors' integrator increments:
 
     make demo
 
-Build everything from source, run the Tcl tests, check the loop and clock-generator goals and run the whole sign-off:
+Build everything from source, run the Tcl tests and run both sign-off configurations side by side (about 90 minutes on 8 cores; `.ci/run` refuses a machine with fewer):
 
     make test
 
-The goals step (`make goals`) runs the loop bench at tt and the clock-generator bench at the three corners and fails when a loop coefficient, the second integrator's hold, the clock non-overlap or a rail excursion misses its goal, since the sign-off judges no figure of a bench that no specification row names.
-
-The first integrator is drawn by one Magic script with the kit's device generators. The following builds its layout under build/layout (int1 and the leaves ota, cmfb and tgate, each as GDS) and signs it off on its own, with the kit's DRC deck, netgen LVS and its input-capacitance rows; `make picture` writes build/int1.png:
+The first integrator is drawn by one Magic script with the kit's device generators. The following builds its layout under build/layout (int1 and the leaves ota, cmfb and tgate, each as GDS) and signs it off on its own, with the kit's DRC deck, netgen LVS, its input-capacitance rows and the rows of the extracted integrator clocked in each mode; `make picture` writes build/int1.png:
 
     make signoff-int1
 
@@ -78,10 +93,11 @@ The first integrator is drawn by one Magic script with the kit's device generato
 |---|---|
 | cells/ | xschem leaf cells: bias, ota, cmfb, tgate, comparator, clkgen, dacsel, outbuf |
 | spice/ | hand-written SPICE above the leaves: int1, int2, dsm |
+| model/ | the real-number SystemVerilog model of the modulator and the top that runs it in Icarus |
 | layout/ | the Magic scripts that draw int1 and extract the OTA, and the picture script |
 | crossings/ | the configuration of the crossing runs, outside CI |
 | benches/ | ngspice decks of the benches and their shared fixtures |
-| scripts/ | Tcl measurement code (sinc2, error, power, IC fit and report) |
+| scripts/ | Tcl commands of the dc, block and model benches, and measurement code (sinc2, error, power, agreement, SNDR, IC fit and report) |
 | tests/ | tcltest suites, their inputs in tests/cases/ and planted faults in tests/faults/ |
 | signoff/ | sign-off configuration, the locked limits and the pending list |
 | doc/ | design review, design failures, timing record, crossing runs |

@@ -281,7 +281,7 @@ module dsm_model (
 
     // scratch of the step
     int decision, index, pole;
-    real charge1, charge2, target, position, local_slope, settled, jump, slewing, reached, value;
+    real charge1, charge2, target, position, local_slope, settled, reached, value;
 
     function real normal();
         return 1e-6 * $dist_normal(random_seed, 0, 1000000);
@@ -369,6 +369,25 @@ module dsm_model (
         input2 = transfer2(x2);
     endtask
 
+    // phase 2 from held towards settled: slewing first where the step asks for more than
+    // linear = slew * tau, then linear settling for the rest of the phase
+    function automatic real settle(input real held, input real settled, input real slew, input real tau,
+                                   input real linear, input real factor);
+        real jump, slewing;
+        jump = settled - held;
+        if (jump > linear) begin
+            slewing = jump / slew - tau;
+            if (slewing >= settle_time) return held + slew * settle_time;
+            return settled - linear * $exp((slewing - settle_time) / tau);
+        end
+        if (jump < -linear) begin
+            slewing = -jump / slew - tau;
+            if (slewing >= settle_time) return held - slew * settle_time;
+            return settled + linear * $exp((slewing - settle_time) / tau);
+        end
+        return settled - jump * factor;
+    endfunction
+
     // one clock: the decision at the rising edge, cs1 and cs2 sampling in phase 1, and in phase 2
     // the charge of the switched capacitors moved onto each summing node; the ota needs an input
     // of transferN(x), so the output x solves x + transferN(x) / beta = target, exactly within a
@@ -397,18 +416,7 @@ module dsm_model (
         value = transfer1(target);
         settled = target - value / (beta1 + local_slope);
         input1 = value + local_slope * (settled - target);
-        jump = settled - x1_held;
-        if (jump > linear1) begin
-            slewing = jump / slew1 - tau1;
-            if (slewing >= settle_time) reached = x1_held + slew1 * settle_time;
-            else reached = settled - linear1 * $exp((slewing - settle_time) / tau1);
-        end else if (jump < -linear1) begin
-            slewing = -jump / slew1 - tau1;
-            if (slewing >= settle_time) reached = x1_held - slew1 * settle_time;
-            else reached = settled + linear1 * $exp((slewing - settle_time) / tau1);
-        end else begin
-            reached = settled - jump * factor1;
-        end
+        reached = settle(x1_held, settled, slew1, tau1, linear1, factor1);
         x1_end = reached;
         x1_held = settled + recover1 * (reached - settled);
 
@@ -416,18 +424,7 @@ module dsm_model (
         value = transfer2(target);
         settled = target - value / (beta2 + local_slope);
         input2 = value + local_slope * (settled - target);
-        jump = settled - x2_held;
-        if (jump > linear2) begin
-            slewing = jump / slew2 - tau2;
-            if (slewing >= settle_time) reached = x2_held + slew2 * settle_time;
-            else reached = settled - linear2 * $exp((slewing - settle_time) / tau2);
-        end else if (jump < -linear2) begin
-            slewing = -jump / slew2 - tau2;
-            if (slewing >= settle_time) reached = x2_held - slew2 * settle_time;
-            else reached = settled + linear2 * $exp((slewing - settle_time) / tau2);
-        end else begin
-            reached = settled - jump * factor2;
-        end
+        reached = settle(x2_held, settled, slew2, tau2, linear2, factor2);
         x2_end = reached;
         x2_held = settled + recover2 * (reached - settled);
     endtask

@@ -53,7 +53,7 @@ The project's own rows of the same run, each met:
 
 All four planted faults were caught: the Miller capacitors (ota1_pm_fast), OTA1's fast-scan bias branch with 3 of its 30 fingers (model_sndr_fast, 76.3 dB at tt in a bench run), and in the int1 configuration a left-out Cs1 unit (cin_match) and the Ci1 halves crossed (gain_fast). The decimator, its bench and flow, the logic fault and the datasheet are on the pending list.
 
-The extracted integrator clocked in each mode (int1 configuration, `signoff run signoff/int1.toml` on commit f645c2f in a copy of the tree, SIGNOFF PASS): per-clock gain 0.20006 to 0.20013, settling at most 0.235 mV fast and 0.034 mV slow over the last tenth of phase 2, output common mode within 46.6 mV of VCM, cin_match 0.15 to 0.17%, offset referred to the input +0.07 to +0.16 mV at the three corners. The layout before it carried -8.8 to -12.6 mV of offset from switch lines coupled onto one side's top plates (*Design failures*, Coupling offset of the drawn first integrator).
+The extracted integrator clocked in each mode (int1 configuration, `signoff run signoff/int1.toml` on the redrawn layout in a copy of the tree, and `make signoff-int1` in a fresh clone of commit 4922864, both SIGNOFF PASS with both planted layout faults caught): per-clock gain 0.20006 to 0.20013, settling at most 0.235 mV fast and 0.034 mV slow over the last tenth of phase 2, output common mode within 46.6 mV of VCM, cin_match 0.15 to 0.17%, offset referred to the input +0.07 to +0.16 mV at the three corners. The layout before it carried -8.8 to -12.6 mV of offset from switch lines coupled onto one side's top plates (*Design failures*, Coupling offset of the drawn first integrator).
 
 These figures come from the blocks' own benches, run through `signoff sim` at tt outside the sign-off run:
 

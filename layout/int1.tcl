@@ -138,10 +138,10 @@ array set unit_bottom {A outp B outn a botp b botn D vss}
 set int1_ports {vdd vss inp inn outp outn vcm refp refn iref p1 p1b p1e p1eb p2 p2b p2e p2eb selp selpb seln selnb}
 
 # spine lines left to right, shield lines on vss
-# The clock and select lines stay left of the plates and summing nodes and span the whole stack,
+# the clock and select lines stay left of the plates and summing nodes and span the whole stack,
 # so the tracks of a p and an n net cross the same ones and no clock track passes under a plate or
 # summing-node line. The other lines span only their own tracks, which keeps the inputs light.
-# Shields also keep the clocks off cmc, which has no dc path.
+# shields also keep the clocks off cmc, which has no dc path.
 set spine_order {
     vdd inp inn vss outp outn vcm cmref cmc iref refp refn shield
     p1 p1b p2 p2b p1e p1eb p2e p2eb selp selpb seln selnb shield
@@ -805,7 +805,7 @@ proc caparray {} {
     }
 
     # exits: column, unit row of the first via, net on top, net below
-    # The tracks above the array run in mirrored pairs between vss shields, which have no exit.
+    # the tracks above the array run in mirrored pairs between vss shields, which have no exit.
     set upward {- - shield 3 3 topp 4 4 topn - - shield 8 1 sump 7 2 sumn - - shield}
     set downward {9 0 vss 8 6 outp 7 4 outn 4 3 botn 3 4 botp}
     set tracks {}
@@ -851,7 +851,7 @@ proc caparray {} {
 }
 
 # the ten switches stacked, their tracks carried to one edge
-# A vss shield runs between neighbours and at both ends, since the top track of one switch (a gate
+# a vss shield runs between neighbours and at both ends, since the top track of one switch (a gate
 # line) would otherwise run beside the bottom track of the next (a top plate) all the way to the
 # spine, and every input or plate track then has the same neighbours.
 proc switch_stack {} {
@@ -889,7 +889,7 @@ proc finish {cell} {
 }
 
 # int1: leaves stacked, every port track carried right to a metal5 spine line of its net
-# Shield tracks run on under every spine line and meet vss and the shield lines.
+# shield tracks run on under every spine line and meet vss and the shield lines.
 proc int1 {} {
     global int1_ports spine_order spine_whole leaf_tracks leaf_edge spine_pitch cell_box
     load int1 -silent

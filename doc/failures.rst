@@ -303,4 +303,4 @@ A planted fault that the block benches could not measure
 The first choice for the model's planted fault was OTA1's tail source drawn at the size of its mirror's diode (2/2 um for 16/2 um), an eighth of its current in both modes.
 The block benches then stopped in the fast-scan OTA1 deck, because the output common mode still moved 14 mV over the last two clocks of their settling transient, against the 5 mV that the bench requires before it holds the network for AC and noise.
 A fault that stops a bench is no catch, so the planted fault is now OTA1's fast-scan bias branch drawn with 3 of its 30 fingers, 2.5 of 16 current units in fast-scan mode.
-The block benches measure it (3.80 MHz GBW and 2.23 V/us slew in fast-scan mode at tt, against 15.4 MHz and 14.1 V/us), and the model gives 76.3 dB fast-scan SNDR at tt, below the 78 dB row, while slow-scan mode keeps 88.0 dB.
+In a run of the model bench through ``signoff sim`` at tt, in a copy of the tree with the patch applied, the block benches measure it (3.80 MHz GBW and 2.23 V/us slew in fast-scan mode at tt, against 15.4 MHz and 14.1 V/us), and the model gives 76.3 dB fast-scan SNDR at tt, below the 78 dB row, while slow-scan mode keeps 88.0 dB.

@@ -3,8 +3,8 @@ set root [file dirname [file dirname [file normalize [info script]]]]
 
 namespace eval logic {
     variable testbenches {
-        failures {sources {model/dsm_model.sv rtl/sinc3.sv benches/sinc3_tb.sv} top sinc3_tb}
-        reset_unknowns {sources {rtl/sinc3.sv benches/sinc3_reset_tb.sv} top sinc3_reset_tb}
+        failures {sources {model/dsm_model.sv benches/sinc3_tb.sv} top sinc3_tb}
+        reset_unknowns {sources {benches/sinc3_reset_tb.sv} top sinc3_reset_tb}
     }
 }
 
@@ -29,13 +29,13 @@ proc logic::count {text name} {
     return [scan $value %d]
 }
 
-proc logic::simulate {folder name params} {
+proc logic::simulate {folder name params {design rtl/sinc3.sv}} {
     variable testbenches
     set setup [dict get $testbenches $name]
     set image [file join $folder $name.vvp]
     set log [file join $folder $name.log]
     file delete $image $log
-    exec iverilog -g2012 -s [dict get $setup top] -o $image {*}[dict get $setup sources] 2>@ stderr
+    exec iverilog -g2012 -s [dict get $setup top] -o $image $design {*}[dict get $setup sources] 2>@ stderr
     set arguments [list vvp -n $image]
     if {$params ne ""} {
         lappend arguments +params=$params +seed=1 +noise=1

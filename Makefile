@@ -12,7 +12,7 @@ MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 # in the sixth digit from run to run unless address randomisation is off
 MAGIC := setarch $(shell uname -m) -R magic -dnull -noconsole -rcfile $(MAGICRC)
 
-.PHONY: all cells layout picture unit signoff signoff-int1 signoff-int1-run signoff-models-run test demo ic timing crossings clean
+.PHONY: all cells layout picture unit signoff signoff-int1 signoff-int1-run signoff-models-run test demo logic ic timing crossings tables clean
 
 all: cells
 
@@ -77,6 +77,17 @@ signoff-models-run:
 
 demo: cells layout
 	signoff sim $(CONFIG) dc_fast --corner tt --samples 0 -j 1
+
+# the decimator's testbench around the model and its reset testbench
+logic: cells layout
+	signoff sim $(CONFIG) logic --corner tt --samples 0 -j 1
+
+# the datasheet's specification tables, from the reports of a sign-off run
+RUN ?= build/signoff
+
+tables:
+	tclsh scripts/spectable.tcl doc/spec_dsm.rst $(RUN)/dondualbias/report.json signoff/dondualbias.limits.toml signoff/dondualbias.toml
+	tclsh scripts/spectable.tcl doc/spec_int1.rst $(RUN)/int1/report.json signoff/int1.toml
 
 ic: cells layout
 	signoff sim $(CONFIG) ic --corner tt

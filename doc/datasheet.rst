@@ -1,0 +1,256 @@
+DonDualBias delta-sigma modulator
+=================================
+
+DonDualBias digitises the differential output of the programmable-gain amplifier of an electrochemical voltammetry sensor chip.
+It is a fully differential, second-order, 1-bit, discrete-time delta-sigma modulator in IHP SG13G2 sg13_hv devices at 3.3 V, followed by a sinc3 decimate-by-256 filter in sg13g2_stdcell at 1.2 V.
+One pin, MODE, selects the clock plan and the amplifier bias together.
+In fast-scan mode the OTAs run at 16 times their slow-scan current with their input pairs in moderate inversion, and in slow-scan mode the input pairs sit in weak inversion, so the slow-scan modulator draws about a tenth of the fast-scan power at the same resolution.
+Offset is untrimmed.
+
+Block diagram
+-------------
+
+::
+
+   INP,INN ──▶ Σ ─▶ ∫ int1 ──▶ Σ ─▶ ∫ int2 ──▶ comparator ─▶ SR latch ─▶ D ──▶ outbuf ─▶ DOUT, CLKD ─▶ sinc3 ─▶ 25-bit words
+               ▲ -D·Vref       ▲ -0.4·D·Vref                              │
+               └───────────────┴──────────── 1-bit DAC (REFP/REFN) ◀──────┘
+   CLK ─▶ clkgen (φ1, φ2, early φ1e, φ2e)     IBIAS, MODE ─▶ bias ─▶ OTA currents
+
+Both integrators are bottom-plate sampled switched-capacitor integrators with Cs/Ci = 0.2 in cap_cmim (Cs1 = 1 pF).
+The second integrator has its own DAC capacitor Cd2 = 0.4·Cs2, so the loop realises a1 = a2 = 0.2 and b2 = 0.08.
+Each OTA is a fully differential two-stage Miller amplifier with a PMOS input pair, a class-AB output stage and switched-capacitor common-mode feedback.
+The quantizer is a clocked latch comparator followed by an SR latch.
+A non-overlapping clock generator derives the two phases and their early copies from CLK.
+A mode-switched mirror network, fed by the single 1 µA reference current, biases both OTAs.
+The output buffer shifts D and the decimator clock into the VDDD domain.
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+
+   * - pin
+     - direction
+     - level
+     - function
+   * - VDD, VSS
+     - supply
+     - 3.3 V, 0 V
+     - modulator supply and ground
+   * - VDDD
+     - supply
+     - 1.2 V
+     - output buffer and decimator supply
+   * - INP, INN
+     - in
+     - VCM ± 0.75 V at full scale
+     - differential input, full scale ±1.5 V
+   * - VCM
+     - in
+     - VDD/2
+     - common-mode reference
+   * - REFP, REFN
+     - in
+     - VCM + 0.75 V, VCM - 0.75 V
+     - DAC references
+   * - IBIAS
+     - in
+     - 1 µA drawn from a diode-connected PMOS on VDD
+     - bias reference
+   * - CLK
+     - in
+     - 0 to VDD
+     - modulator clock, 2.048 MHz or 250 kHz
+   * - MODE
+     - in
+     - 0 to VDD
+     - 1 for fast-scan, 0 for slow-scan
+   * - DOUT
+     - out
+     - 0 to VDDD
+     - bitstream, valid at the rising edge of CLKD
+   * - CLKD
+     - out
+     - 0 to VDDD
+     - decimator clock, rising at the falling edge of CLK
+
+The decimator's ports are listed under *Decimator*.
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - parameter
+     - minimum
+     - typical
+     - maximum
+     - unit
+   * - VDD
+     - 3.0
+     - 3.3
+     - 3.6
+     - V
+   * - VDDD
+     - 1.08
+     - 1.2
+     - 1.32
+     - V
+   * - temperature
+     - 0
+     - 27
+     - 85
+     - °C
+   * - differential input
+     - -1.5
+     -
+     - 1.5
+     - V
+   * - IBIAS
+     -
+     - 1
+     -
+     - µA
+
+The sign-off corners are tt (3.3 V, 27 °C), ss_cold (ss devices, wcs resistors and capacitors, 3.0 V, 0 °C, VDDD 1.08 V) and ff_hot (ff devices, bcs, 3.6 V, 85 °C, VDDD 1.32 V).
+
+Modes
+-----
+
+.. list-table::
+   :header-rows: 1
+
+   * -
+     - fast-scan
+     - slow-scan
+   * - MODE
+     - 1
+     - 0
+   * - clock fs
+     - 2.048 MHz
+     - 250 kHz
+   * - signal band
+     - 4 kHz
+     - 500 Hz
+   * - oversampling ratio
+     - 256
+     - 250
+   * - sinc3 word rate
+     - 8 kHz
+     - 976.6 Hz
+   * - OTA bias, in slow-scan units
+     - 16
+     - 1
+   * - OTA1 input-pair inversion coefficient at tt
+     - 1.60 to 1.63
+     - 0.095 to 0.108
+   * - power at tt, 3.3 V, bias current included
+     - 231.8 µW
+     - 21.4 µW
+
+The inversion coefficients come from ``make ic`` at commit 26e354e (the operating point of OTA1 in the whole modulator, schematic OTA, and a fit of the specific current of the sg13_hv devices at tt).
+The powers come from dc_fast and dc_slow at tt in the sign-off run named under *Performance*.
+In slow-scan mode the decimator's words cover 488 Hz of the 500 Hz band.
+The SNDR figures are computed from the bitstream over the whole band.
+
+MODE and CLK may change while the modulator runs.
+The sinc2 output of the bitstream is back within 1% of full scale 256 clocks after the change, in either direction.
+
+Power at the two biases
+-----------------------
+
+The slow-scan bias is what makes slow-scan mode cheap, not the slower clock alone.
+dc_slow measures the same modulator twice at 250 kHz, once with the slow-scan bias and once with MODE held high so that it keeps the fast-scan bias.
+
+.. list-table::
+   :header-rows: 1
+
+   * - clock
+     - bias
+     - power at tt
+   * - 2.048 MHz
+     - fast-scan
+     - 231.8 µW
+   * - 250 kHz
+     - fast-scan
+     - 194.8 µW
+   * - 250 kHz
+     - slow-scan
+     - 21.4 µW
+
+The slow-scan bias saves 173.4 µW (a factor of 9.1) at the same clock.
+The figures are dc_slow's ``power_uw`` and ``power_fastbias_uw`` and dc_fast's ``power_uw`` at tt in the sign-off run of commit 1b8f0bf (schematic netlists with the OTA, CMFB and transmission gates from their capacitance-only extraction), each the mean supply power from VDD and VDDD including the 1 µA bias current.
+
+Decimator
+---------
+
+The decimator is a CIC sinc3 filter with three integrators at the bit rate, three combs at the word rate, a decimation of 256 and 25-bit registers that wrap modulo 2^25.
+It samples DOUT at the rising edge of CLKD.
+rst_n clears every register at once and is released through a two-stage synchroniser, so the integrators take their first bit at the third rising edge of CLKD after rst_n rises.
+
+.. list-table::
+   :header-rows: 1
+
+   * - port
+     - width
+     - function
+   * - clk
+     - 1
+     - CLKD
+   * - rst_n
+     - 1
+     - asynchronous reset, active low
+   * - din
+     - 1
+     - DOUT
+   * - dout
+     - 25
+     - decimated word, updated with valid
+   * - valid
+     - 1
+     - high for one clock with each new word
+
+A word is the sum of the last 766 bits weighted by the sinc3 kernel, whose weights add up to 2^24, so an input u in units of full scale reads
+
+   dout = 2^24 · (1 + u) / 2
+
+on average, from 0 at -FS to 2^24 at +FS.
+The first word appears with valid at the 258th rising edge of CLKD after rst_n rises, and later words every 256 edges.
+Each word holds the bits sampled up to three edges before the edge that raises valid.
+The first two words after reset hold fewer than 766 bits, so settled words start with the third.
+dout holds its value between words.
+
+Performance
+-----------
+
+The table lists every row of the specification with its limit and the worst figure over the corners and mismatch samples that the row covers.
+Source names what was simulated: the schematic is the netlist of the xschem leaves and the SPICE levels above them, with the drawn OTA, CMFB and transmission gates simulated from their capacitance-only extraction (extracted OTA where the OTA bench alone is run); the model is the real-number SystemVerilog model with its parameters from the block benches of the same corner; RTL is the decimator in Icarus; routed layout is the output of the OpenROAD flow.
+Noise is an estimate from ``.noise`` plus kT/C, since ngspice has no periodic noise analysis.
+
+.. include:: spec_dsm.rst
+
+The drawn first integrator is signed off on its own, from its extracted layout.
+
+.. include:: spec_int1.rst
+
+Plots
+-----
+
+.. figure:: plots/spectrum.png
+
+   Output spectrum of the model in each mode.
+
+.. figure:: plots/sinc2.png
+
+   Judged sinc2 windows of dc_fast and dc_slow at tt against the input, with the 1% FS limit.
+
+.. figure:: plots/ic.png
+
+   Inversion coefficient of every OTA device in each mode at tt.
+
+.. figure:: plots/int1_layout.png
+
+   Layout of the first integrator.

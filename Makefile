@@ -80,20 +80,12 @@ demo: cells layout
 
 # the decimator's testbench around the model and its reset testbench
 logic: cells layout
-	signoff sim $(CONFIG) logic --corner tt --samples 0 -j 1
-
-# the datasheet's specification tables, from the reports of a sign-off run
-RUN ?= build/signoff
-
-tables:
-	tclsh scripts/spectable.tcl doc/spec_dsm.rst $(RUN)/dondualbias/report.json signoff/dondualbias.limits.toml signoff/dondualbias.toml
-	tclsh scripts/spectable.tcl doc/spec_int1.rst $(RUN)/int1/report.json signoff/int1.toml
-
-ic: cells layout
-	signoff sim $(CONFIG) ic --corner tt
-	signoff sim $(CONFIG) ic_op --corner tt --schematic -j 1
-	tclsh scripts/icfit.tcl build/signoff/dondualbias.sim.ic/spec/ic/tt/ic_sweep.dat > build/ic_fit.txt
-	tclsh scripts/icreport.tcl build/ic_fit.txt build/signoff/dondualbias.sim.ic_op/spec/ic_op/tt/ic_op.dat build/cells/ota.spice
+	signoff sim $(CONFIG) ic --corner tt --out $(IC_RUNS).ic
+	signoff sim $(CONFIG) ic_op --corner tt --schematic -j 1 --out $(IC_RUNS).ic_op
+	tclsh scripts/icfit.tcl $(IC_RUNS).ic/spec/ic/tt/ic_sweep.dat > $(IC_FIT)
+	tclsh scripts/icreport.tcl $(IC_FIT) $(IC_RUNS).ic_op/spec/ic_op/tt/ic_op.dat build/cells/ota.spice > $(IC_REPORT).partial
+	mv $(IC_REPORT).partial $(IC_REPORT)
+	cat $(IC_REPORT)
 
 # each block's shortest bench at the crossings of the specification's ranges, outside CI
 CROSSINGS := ff_hot_low,ss_hot_low,ss_cold_low,ss_passive_bcs,ff_passive_wcs
@@ -103,6 +95,57 @@ crossings: cells layout
 
 timing: cells layout
 	signoff sim $(CONFIG) timing --corner tt
+
+# the datasheet's plots, from the sign-off run under RUN and the output of make ic
+PLOTDATA ?= build/plots
+IC_RUNS ?= build/signoff/dondualbias.sim
+IC_FIT ?= build/ic_fit.txt
+IC_REPORT ?= build/ic_report.txt
+PLOTS := doc/plots/spectrum.png doc/plots/sinc2.png doc/plots/ic.png doc/plots/int1_layout.png
+PLOT := python3 doc/plots/plot.py
+
+.PHONY: plots matplotlib FORCE
+
+plots: $(PLOTS)
+
+# matplotlib does not come with the machine's python, so the first plot installs it from PyPI
+matplotlib:
+	@python3 -c 'import matplotlib' 2>/dev/null || { echo "matplotlib is missing, installing it with pip"; python3 -m pip install --user matplotlib; }
+
+# the plot data is remade on every call, since RUN can name another run with older files
+FORCE:
+
+# the model bench's rates and tones, which sndr.tcl checks against the largest in-band bin
+$(PLOTDATA)/spectrum_fast.txt: $(RUN)/dondualbias/spec/model/tt/fast.bits FORCE
+	@mkdir -p $(@D)
+	tclsh doc/plots/plotdata.tcl spectrum -bits $< -fs 2048000 -band 4000 -cycles 401 -out $@
+
+$(PLOTDATA)/spectrum_slow.txt: $(RUN)/dondualbias/spec/model/tt/slow.bits FORCE
+	@mkdir -p $(@D)
+	tclsh doc/plots/plotdata.tcl spectrum -bits $< -fs 250000 -band 500 -cycles 103 -out $@
+
+$(PLOTDATA)/sinc2_%.txt: $(RUN)/dondualbias/spec/dc_%/tt/params.txt FORCE
+	@mkdir -p $(@D)
+	tclsh doc/plots/plotdata.tcl sinc2 -run $(<D) -out $@
+
+$(IC_REPORT):
+	$(MAKE) ic
+
+$(PLOTDATA)/ic.txt: $(IC_REPORT) FORCE
+	@mkdir -p $(@D)
+	tclsh doc/plots/plotdata.tcl ic -report $< -out $@
+
+doc/plots/spectrum.png: $(PLOTDATA)/spectrum_fast.txt $(PLOTDATA)/spectrum_slow.txt | matplotlib
+	$(PLOT) spectrum $^ $@
+
+doc/plots/sinc2.png: $(PLOTDATA)/sinc2_fast.txt $(PLOTDATA)/sinc2_slow.txt | matplotlib
+	$(PLOT) sinc2 $^ $@
+
+doc/plots/ic.png: $(PLOTDATA)/ic.txt | matplotlib
+	$(PLOT) ic $< $@
+
+doc/plots/int1_layout.png: build/int1.png FORCE | matplotlib
+	$(PLOT) layout $< $@
 
 clean:
 	rm -rf build

@@ -239,18 +239,20 @@ The drawn first integrator is signed off on its own, from its extracted layout.
 Plots
 -----
 
+The plots are made by ``make plots`` from the files of a sign-off run (``RUN``, here the run of commit 1b8f0bf) and from ``make ic``.
+
 .. figure:: plots/spectrum.png
 
-   Output spectrum of the model in each mode.
+   Model output spectrum for a -6 dBFS tone in each mode, from the model bench's bitstreams at tt (88.69 dB fast-scan, 87.75 dB slow-scan).
 
 .. figure:: plots/sinc2.png
 
-   Judged sinc2 windows of dc_fast and dc_slow at tt against the input, with the 1% FS limit.
+   Error of every judged sinc2 window of dc_fast and dc_slow at tt against the input, with the 1% FS limit (schematic, drawn cells extracted).
 
 .. figure:: plots/ic.png
 
-   Inversion coefficient of every OTA device in each mode at tt.
+   Inversion coefficient of every OTA device in each mode, from the operating point of both OTAs in the whole modulator at tt (schematic OTA, ``make ic`` at commit d13d105).
 
 .. figure:: plots/int1_layout.png
 
-   Layout of the first integrator.
+   Layout of the first integrator, drawn by ``layout/int1.tcl``.

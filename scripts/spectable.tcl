@@ -7,7 +7,7 @@ namespace eval spectable {
         dc_fast schematic dc_slow schematic toggle schematic startup schematic loop schematic
         clkgen schematic ota1 {extracted OTA} ota2 {extracted OTA} noise {extracted OTA, .noise estimate}
         model model logic {RTL, Icarus} flow {routed layout, OpenROAD}
-        int1_cs {extracted int1} int1_clock {extracted int1}
+        int1_cs {extracted int1} int1_clock {extracted int1} int1 {int1 layout}
     }
     variable agreement {gap_pct increment_gap_mv}
 }

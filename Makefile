@@ -1,6 +1,8 @@
 PDK_ROOT ?= /opt/pdk
 export PDK_ROOT
 export PDK := ihp-sg13g2
+FLOW_HOME ?= /opt/orfs/flow
+export FLOW_HOME
 
 CONFIG := signoff/dondualbias.toml
 CELLS := bias ota cmfb tgate comparator clkgen dacsel outbuf
@@ -12,7 +14,7 @@ MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 # in the sixth digit from run to run unless address randomisation is off
 MAGIC := setarch $(shell uname -m) -R magic -dnull -noconsole -rcfile $(MAGICRC)
 
-.PHONY: all cells layout picture unit signoff signoff-int1 signoff-int1-run signoff-models-run test demo logic ic timing crossings tables clean
+.PHONY: all cells layout picture unit signoff signoff-int1 signoff-int1-run signoff-models-run test demo logic flow ic timing crossings tables clean
 
 all: cells
 
@@ -80,6 +82,20 @@ demo: cells layout
 
 # the decimator's testbench around the model and its reset testbench
 logic: cells layout
+	signoff sim $(CONFIG) logic --corner tt --samples 0 -j 1
+
+# the decimator through the stock openroad flow, with its violations and slack at both libraries
+flow:
+	tclsh scripts/flow.tcl -work build/flow
+
+# the datasheet's specification tables, from the reports of a sign-off run
+RUN ?= build/signoff
+
+tables:
+	tclsh scripts/spectable.tcl doc/spec_dsm.rst $(RUN)/dondualbias/report.json signoff/dondualbias.limits.toml signoff/dondualbias.toml
+	tclsh scripts/spectable.tcl doc/spec_int1.rst $(RUN)/int1/report.json signoff/int1.toml
+
+ic: cells layout
 	signoff sim $(CONFIG) ic --corner tt --out $(IC_RUNS).ic
 	signoff sim $(CONFIG) ic_op --corner tt --schematic -j 1 --out $(IC_RUNS).ic_op
 	tclsh scripts/icfit.tcl $(IC_RUNS).ic/spec/ic/tt/ic_sweep.dat > $(IC_FIT)

@@ -1,6 +1,8 @@
 # DonDualBias
 
-DonDualBias is the readout modulator of an electrochemical voltammetry sensor chip. It is a fully differential, second-order, 1-bit, discrete-time delta-sigma modulator in IHP SG13G2 sg13_hv devices at 3.3 V. One pin, MODE, moves both OTAs between moderate inversion (fast-scan: 2.048 MHz clock, 4 kHz band) and weak inversion (slow-scan: 250 kHz, 500 Hz), with bias points taken from an inversion-coefficient fit of the sg13_hv devices. A sinc3 decimator in sg13g2_stdcell follows.
+DonDualBias is the readout modulator of an electrochemical voltammetry sensor chip. It is a fully differential, second-order, 1-bit, discrete-time delta-sigma modulator in IHP SG13G2 sg13_hv devices at 3.3 V. One pin, MODE, moves both OTAs between moderate inversion (fast-scan: 2.048 MHz clock, 4 kHz band) and weak inversion (slow-scan: 250 kHz, 500 Hz), with bias points taken from an inversion-coefficient fit of the sg13_hv devices. A sinc3 decimate-by-256 filter in SystemVerilog follows, and goes through the stock OpenROAD flow with sg13g2_stdcell.
+
+The datasheet, [doc/datasheet.rst](doc/datasheet.rst), is the reference manual: pins, operating conditions, the two modes, the decimator, every row of the specification with its figure and source, and the plots.
 
 ```
  INP,INN ──▶ Σ ─▶ ∫ int1 ──▶ Σ ─▶ ∫ int2 ──▶ comparator ─▶ SR latch ─▶ D ──▶ outbuf ─▶ DOUT, CLKD
@@ -71,7 +73,7 @@ The IC figures are from `make ic` at commit 26e354e (schematic OTA in the ic_op 
 
 ## Getting started
 
-The project needs ngspice 45, xschem, Magic, netgen, KLayout, Icarus Verilog, tclsh 8.6 with tcllib, GNU make, setarch and timeout (util-linux, coreutils), the IHP SG13G2 kit under `$PDK_ROOT` (default /opt/pdk) and `signoff`, the sign-off command of this project's flow. Only a last line of `SIGNOFF PASS` from `signoff run` is signed off; `SIGNOFF OPEN` means every failure is on the pending list.
+The project needs ngspice 45, xschem, Magic, netgen, KLayout, Icarus Verilog, Yosys, OpenROAD with OpenROAD-flow-scripts under `$FLOW_HOME` (default /opt/orfs/flow), tclsh 8.6 with tcllib, GNU make, setarch and timeout (util-linux, coreutils), the IHP SG13G2 kit under `$PDK_ROOT` (default /opt/pdk) and `signoff`, the sign-off command of this project's flow. Only a last line of `SIGNOFF PASS` from `signoff run` is signed off; `SIGNOFF OPEN` means every failure is on the pending list.
 
 Run the whole modulator in fast-scan mode with DC inputs of +0.25 and -0.5 FS at the typical corner, one simulation of about 20 CPU minutes, followed by the block benches and the real-number model on the same inputs (about a minute). It prints the worst sinc2 error of each input, the mean sinc2 output of each input, the power, the gap between the mean sinc2 outputs of model and transistors, and the model's replay of the transistors' integrator increments:
 
@@ -85,7 +87,7 @@ The first integrator is drawn by one Magic script with the kit's device generato
 
     make signoff-int1
 
-`make ic` prints the fitted specific currents and slope factors and the inversion coefficient of every OTA device in each mode, `make timing` times a 32-clock run of the modulator in each mode (*Timing record*), and `make crossings` runs each block's shortest bench at the crossings of the specification's ranges, outside CI (*Crossing runs*).
+`make logic` runs the decimator's testbench around the model and its reset testbench in Icarus, and `make flow` takes the decimator through the stock OpenROAD flow into build/flow and prints its violations and slack. `make plots RUN=build/signoff` remakes the datasheet's plots from a sign-off run's files (it installs matplotlib with pip where it is missing), and `make tables RUN=build/signoff` its specification tables. `make ic` prints the fitted specific currents and slope factors and the inversion coefficient of every OTA device in each mode, `make timing` times a 32-clock run of the modulator in each mode (*Timing record*), and `make crossings` runs each block's shortest bench at the crossings of the specification's ranges, outside CI (*Crossing runs*).
 
 ## Layout of the repository
 
@@ -94,10 +96,12 @@ The first integrator is drawn by one Magic script with the kit's device generato
 | cells/ | xschem leaf cells: bias, ota, cmfb, tgate, comparator, clkgen, dacsel, outbuf |
 | spice/ | hand-written SPICE above the leaves: int1, int2, dsm |
 | model/ | the real-number SystemVerilog model of the modulator and the top that runs it in Icarus |
+| rtl/ | the sinc3 decimator |
+| flow/ | the decimator's OpenROAD flow configuration and constraints |
 | layout/ | the Magic scripts that draw int1 and extract the OTA, and the picture script |
 | crossings/ | the configuration of the crossing runs, outside CI |
-| benches/ | ngspice decks of the benches and their shared fixtures |
+| benches/ | ngspice decks of the benches, their shared fixtures, and the decimator's Icarus testbenches |
 | scripts/ | Tcl commands of the dc, block and model benches, and measurement code (sinc2, error, power, agreement, SNDR, IC fit and report) |
 | tests/ | tcltest suites, their inputs in tests/cases/ and planted faults in tests/faults/ |
 | signoff/ | sign-off configuration, the locked limits and the pending list |
-| doc/ | design review, design failures, timing record, crossing runs |
+| doc/ | datasheet with its tables and plots (doc/plots/, with their generators), design review, design failures, timing record, crossing runs |

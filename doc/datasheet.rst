@@ -223,6 +223,35 @@ Each word holds the bits sampled up to three edges before the edge that raises v
 The first two words after reset hold fewer than 766 bits, so settled words start with the third.
 dout holds its value between words.
 
+Decimator implementation
+------------------------
+
+The filter is synthesised and placed and routed by the stock OpenROAD flow on sg13g2_stdcell (``make flow``, or the flow bench of the sign-off).
+The flow repairs timing at the slow (1.08 V, 125 °C) and the fast (1.32 V, -40 °C) libraries, and the slack is then read from the routed design with its extracted parasitics, one library at a time, with a 5% derate on cell and net delays.
+din is constrained to change between 244 and 294 ns after the sampling edge, since DOUT changes at the falling edge of CLKD and reaches the filter through the comparator's latch and the level shift.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - value
+   * - standard cells, without fill
+     - 1,606 (186 flip-flops)
+   * - cell area
+     - 24,611 µm²
+   * - core
+     - 222.2 µm × 219.2 µm
+   * - routing, antenna and kit DRC violations
+     - 0
+   * - worst setup slack, slow / fast library
+     - 190.27 ns / 192.49 ns
+   * - worst hold slack, slow / fast library
+     - 0.371 ns / 0.097 ns
+
+The figures are from the flow bench at commit 5d469d5 (routed layout).
+The setup slack is large because the clock period is 488 ns, and the worst setup path runs from din to the first integrator.
+The kit's KLayout deck is run without its density rules, since the block carries no metal fill of its own.
+
 Performance
 -----------
 

@@ -362,6 +362,14 @@ proc measure::run_folder {arguments} {
     return $folder
 }
 
+# a whole-modulator run's wave.txt, its bits at the rising edges of clkd and their sinc2 outputs
+proc measure::sinc2_record {folder tstop vddd} {
+    set wave [read_wave [file join $folder wave.txt]]
+    require_span $wave $tstop
+    set sampled [bits [column $wave time] [column $wave clkd] [column $wave dout] [expr {$vddd / 2.0}]]
+    return [dict create wave $wave times [dict get $sampled times] outputs [sinc2 [dict get $sampled bits]]]
+}
+
 proc measure::require_span {wave tstop} {
     set end [last_time $wave]
     # ngspice echoes tstop to six digits, so it can lie up to 5e-6 of itself past the record's end

@@ -19,12 +19,9 @@ proc main {arguments} {
     }
 
     # bits and sinc2 outputs
-    set wave [measure::read_wave [file join $folder wave.txt]]
-    measure::require_span $wave $tstop
-    set sampled [measure::bits [measure::column $wave time] [measure::column $wave clkd] \
-        [measure::column $wave dout] [expr {$vddd / 2.0}]]
-    set times [dict get $sampled times]
-    set outputs [measure::sinc2 [dict get $sampled bits]]
+    set record [measure::sinc2_record $folder $tstop $vddd]
+    set times [dict get $record times]
+    set outputs [dict get $record outputs]
 
     # the first judged window ends on the 256th bit of the new mode
     set to_slow [measure::bit_index $times $t_slow]

@@ -42,12 +42,9 @@ proc plotdata::sinc2 {folder} {
         error "input change times t_pos = $t_pos and t_neg = $t_neg do not lie in order before tstop = $tstop"
     }
 
-    set wave [measure::read_wave [file join $folder wave.txt]]
-    measure::require_span $wave $tstop
-    set sampled [measure::bits [measure::column $wave time] [measure::column $wave clkd] \
-        [measure::column $wave dout] [expr {$vddd / 2.0}]]
-    set times [dict get $sampled times]
-    set outputs [measure::sinc2 [dict get $sampled bits]]
+    set record [measure::sinc2_record $folder $tstop $vddd]
+    set times [dict get $record times]
+    set outputs [dict get $record outputs]
     set segments [measure::dc_segments $times $t_pos $t_neg $wait $u_pos $u_neg]
     set results [measure::judge $outputs $segments]
 

@@ -222,8 +222,14 @@ proc flow::stock_flow {work} {
     }
     file attributes $::env(XDG_RUNTIME_DIR) -permissions 0700
 
+    # a make that starts this script passes its -j, -k and job server down through MAKEFLAGS, and
+    # the flow's steps then race for the files that one step leaves for the next
+    foreach name {MAKEFLAGS MFLAGS MAKELEVEL MAKEOVERRIDES} {
+        unset -nocomplain ::env($name)
+    }
+
     cd $work
-    run [file join $work flow.log] make -f [file join $::env(FLOW_HOME) Makefile] \
+    run [file join $work flow.log] make -j 1 -f [file join $::env(FLOW_HOME) Makefile] \
         DESIGN_CONFIG=[file join $root flow $design config.mk] \
         WORK_HOME=$work FLOW_HOME=$::env(FLOW_HOME) NUM_CORES=1 finish
 }

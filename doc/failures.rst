@@ -304,3 +304,11 @@ The first choice for the model's planted fault was OTA1's tail source drawn at t
 The block benches then stopped in the fast-scan OTA1 deck, because the output common mode still moved 14 mV over the last two clocks of their settling transient, against the 5 mV that the bench requires before it holds the network for AC and noise.
 A fault that stops a bench is no catch, so the planted fault is now OTA1's fast-scan bias branch drawn with 3 of its 30 fingers, 2.5 of 16 current units in fast-scan mode.
 In a run of the model bench through ``signoff sim`` at tt, in a copy of the tree with the patch applied, the block benches measure it (3.80 MHz GBW and 2.23 V/us slew in fast-scan mode at tt, against 15.4 MHz and 14.1 V/us), and the model gives 76.3 dB fast-scan SNDR at tt, below the 78 dB row, while slow-scan mode keeps 88.0 dB.
+
+Decimator flow inside the sign-off of make test
+-----------------------------------------------
+
+The decimator's flow bench met every row when run alone and through ``signoff sim``, but stopped in a whole ``.ci/run`` on a fresh clone (commit 5d469d5) after the floorplan, with "No rule to make target 2_1_floorplan.sdc" and the same for 5_1_grt.sdc.
+``make test`` starts the two sign-off configurations with ``-j 2 -k``, and make passes those flags and its job server through MAKEFLAGS to every command below it, so the stock flow's own make ran its steps in parallel and kept going after errors.
+The flow leaves some files (the floorplan's and global route's constraints) as a side effect of a step that has another target, so in parallel the step that copies them can start before they exist.
+The flow script now clears MAKEFLAGS, MFLAGS, MAKELEVEL and MAKEOVERRIDES and runs the flow with ``-j 1``.

@@ -310,5 +310,6 @@ Decimator flow inside the sign-off of make test
 
 The decimator's flow bench met every row when run alone and through ``signoff sim``, but stopped in a whole ``.ci/run`` on a fresh clone (commit 5d469d5) after the floorplan, with "No rule to make target 2_1_floorplan.sdc" and the same for 5_1_grt.sdc.
 ``make test`` starts the two sign-off configurations with ``-j 2 -k``, and make passes those flags and its job server through MAKEFLAGS to every command below it, so the stock flow's own make ran its steps in parallel and kept going after errors.
-The flow leaves some files (the floorplan's and global route's constraints) as a side effect of a step that has another target, so in parallel the step that copies them can start before they exist.
-The flow script now clears MAKEFLAGS, MFLAGS, MAKELEVEL and MAKEOVERRIDES and runs the flow with ``-j 1``.
+The two constraint files are left by a step whose target is another file, and the parallel make looked for them before that step had run.
+``make -j 2 -k flow`` in a clone of commit 5d469d5 stopped the same way.
+The flow script now clears MAKEFLAGS, MFLAGS, MAKELEVEL and MAKEOVERRIDES and runs the flow with ``-j 1``, and ``make -j 2 -k flow`` at commit 74eccbd ran it to its end with the figures of the runs alone (no violation, setup slack 190.27 and 192.49 ns, hold slack 0.371 and 0.097 ns at the slow and fast libraries).

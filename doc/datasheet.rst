@@ -182,7 +182,7 @@ dc_slow measures the same modulator twice at 250 kHz, once with the slow-scan bi
      - 21.4 µW
 
 The slow-scan bias saves 173.4 µW (a factor of 9.1) at the same clock.
-The figures are dc_slow's ``power_uw`` and ``power_fastbias_uw`` and dc_fast's ``power_uw`` at tt in the sign-off run of commit 1b8f0bf (schematic netlists with the OTA, CMFB and transmission gates from their capacitance-only extraction), each the mean supply power from VDD and VDDD including the 1 µA bias current.
+The figures are dc_slow's ``power_uw`` and ``power_fastbias_uw`` and dc_fast's ``power_uw`` at tt in the sign-off run of commit 74eccbd (schematic netlists with the OTA, CMFB and transmission gates from their capacitance-only extraction), each the mean supply power from VDD and VDDD including the 1 µA bias current.
 
 Decimator
 ---------
@@ -248,7 +248,7 @@ din is constrained to change between 244 and 294 ns after the sampling edge, sin
    * - worst hold slack, slow / fast library
      - 0.371 ns / 0.097 ns
 
-The figures are from the flow bench at commit 5d469d5 (routed layout).
+The figures are from the flow bench of the sign-off run of commit 74eccbd (routed layout).
 The setup slack is large because the clock period is 488 ns, and the worst setup path runs from din to the first integrator.
 The kit's KLayout deck is run without its density rules, since the block carries no metal fill of its own.
 
@@ -256,6 +256,8 @@ Performance
 -----------
 
 The table lists every row of the specification with its limit and the worst figure over the corners and mismatch samples that the row covers.
+The figures come from one whole sign-off run, ``.ci/run`` in a fresh clone of commit 74eccbd with an empty HOME on 8 cores, which took 81 minutes and ended SIGNOFF PASS for both configurations with every planted fault caught.
+No row is pending.
 Source names what was simulated: the schematic is the netlist of the xschem leaves and the SPICE levels above them, with the drawn OTA, CMFB and transmission gates simulated from their capacitance-only extraction (extracted OTA where the OTA bench alone is run); the model is the real-number SystemVerilog model with its parameters from the block benches of the same corner; RTL is the decimator in Icarus; routed layout is the output of the OpenROAD flow.
 Noise is an estimate from ``.noise`` plus kT/C, since ngspice has no periodic noise analysis.
 
@@ -268,7 +270,7 @@ The drawn first integrator is signed off on its own, from its extracted layout.
 Plots
 -----
 
-The plots are made by ``make plots`` from the files of a sign-off run (``RUN``, here the run of commit 1b8f0bf) and from ``make ic``.
+The plots are made by ``make plots`` from the files of a sign-off run (``RUN``, here the run of commit 74eccbd) and from ``make ic``.
 
 .. figure:: plots/spectrum.png
 

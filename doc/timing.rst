@@ -242,3 +242,6 @@ The block benches take about 60 CPU seconds a corner for both modes, and the mod
 CI needs 8 cores: the measured runs hold about 41,000 CPU seconds, 86 minutes of 8 cores before any fault, so on 6 cores CI would come to about 120 minutes, and on 2 cores it would take about six hours.
 ``.ci/run`` therefore stops at once with a plain message on a machine with fewer than 8 cores.
 The 30-minute aim of the specification is not met: the 14 dc runs hold 58% of the CPU time and the toggle runs 21%.
+
+The decimator's benches add little to that.
+In the sign-off run of commit 74eccbd (``.ci/run`` in a fresh clone, 8 cores, 81 minutes of wall time, 33,500 CPU seconds in all) the logic bench took 95 s, of which the block benches are about 60 s and the two Icarus testbenches a few seconds, the flow bench 432 s on one core (the stock flow about 180 s, most of it detailed routing, and the kit's KLayout deck about 200 s), and the planted comb fault's rerun of the logic bench 74 s.

@@ -15,7 +15,7 @@ Both integrators are bottom-plate sampled with Cs/Ci = 0.2 in cap_cmim (Cs1 = 1 
 
 ## Results
 
-The figures below come from one whole sign-off run (`.ci/run` in a fresh clone of commit 1b8f0bf of this tree with an empty HOME, 8 cores, 98 minutes of wall time, with simulations of the int1 layout beside it for about its first 55 minutes). It ended SIGNOFF PASS for int1 and SIGNOFF OPEN for the modulator, whose only failures are the pending sinc3 and flow rows. Every transistor figure is a simulation of the schematic netlists with the drawn OTA, CMFB and transmission gates simulated from their capacitance-only extractions. Model figures come from the real-number model with its parameters from the block benches of the same corner. Every one of the 20 whole-modulator runs reached its end. The int1 layout was redrawn after that run (commit f645c2f); its own sign-off was rerun on the final tree (below), and the modulator's runs do not include the int1 layout.
+The figures below come from one whole sign-off run (`.ci/run` in a fresh clone of commit 74eccbd of this tree with an empty HOME, 8 cores, 81 minutes of wall time, with two runs of the decimator flow beside it near its start, for 10 minutes and for about one). It ended SIGNOFF PASS for the modulator and for int1, with every planted fault caught and nothing pending. Every transistor figure is a simulation of the schematic netlists with the drawn OTA, CMFB and transmission gates simulated from their capacitance-only extractions. Model figures come from the real-number model with its parameters from the block benches of the same corner. Every one of the 20 whole-modulator runs reached its end. The transistor and model figures are the same, to the digits printed, as in the run of commit 1b8f0bf before the decimator was added. The modulator's runs do not include the int1 layout, which has its own configuration.
 
 | row | limit | tt | ss_cold | ff_hot | bench, source |
 |---|---|---|---|---|---|
@@ -40,6 +40,11 @@ The figures below come from one whole sign-off run (`.ci/run` in a fresh clone o
 | common-mode error after start-up, fast-scan | 50 mV | 29.4 | 26.2 | 39.4 | startup |
 | common-mode error after start-up, slow-scan | 50 mV | 15.2 | 15.6 | 18.1 | startup |
 | sinc2 error 256 clocks after a mode change, to slow / to fast | 1% FS | 0.000 / 0.049 | 0.000 / 0.049 | 0.049 / 0.049 | toggle |
+| sinc3 words that differ from the exact sinc3 of the model's bits, or from the DC input by over 1% FS | 0 | 0 of 175 |  |  | logic, RTL in Icarus |
+| sinc3 output bits unknown after reset | 0 | 0 |  |  | logic, RTL in Icarus |
+| sinc3 routing, antenna and kit DRC violations | 0 | 0 |  |  | flow, routed layout |
+| sinc3 setup slack, slow / fast library, 5% derate | 0 ns | 190.27 / 192.49 |  |  | flow, routed layout |
+| sinc3 hold slack, slow / fast library, 5% derate | 0 ns | 0.371 / 0.097 |  |  | flow, routed layout |
 
 The project's own rows of the same run, each met:
 
@@ -53,9 +58,9 @@ The project's own rows of the same run, each met:
 | clock non-overlap, smallest of both edges and rates | 5 to 10 ns | 6.73 | 7.63 | 6.43 | clkgen, schematic |
 | largest excursion of a clock-generator net beyond the rails | 300 mV | 55 | 54 | 44 | clkgen, schematic |
 
-All four planted faults were caught: the Miller capacitors (ota1_pm_fast), OTA1's fast-scan bias branch with 3 of its 30 fingers (model_sndr_fast, 76.3 dB at tt in a bench run), and in the int1 configuration a left-out Cs1 unit (cin_match) and the Ci1 halves crossed (gain_fast). The decimator, its bench and flow, the logic fault and the datasheet are on the pending list.
+All five planted faults were caught: the Miller capacitors (ota1_pm_fast, 28.8 to 35.4 deg), OTA1's fast-scan bias branch with 3 of its 30 fingers (model_sndr_fast, 74.9 to 76.4 dB), the sinc3's second comb subtracting the wrong delay register (logic_bench, 214 failures), and in the int1 configuration a left-out Cs1 unit (cin_match) and the Ci1 halves crossed (gain_fast).
 
-The extracted integrator clocked in each mode (int1 configuration, `signoff run signoff/int1.toml` on the redrawn layout in a copy of the tree, and `make signoff-int1` in a fresh clone of commit 4922864, both SIGNOFF PASS with both planted layout faults caught): per-clock gain 0.20006 to 0.20013, settling at most 0.235 mV fast and 0.034 mV slow over the last tenth of phase 2, output common mode within 46.6 mV of VCM, cin_match 0.15 to 0.17%, offset referred to the input +0.07 to +0.16 mV at the three corners. The layout before it carried -8.8 to -12.6 mV of offset from switch lines coupled onto one side's top plates (*Design failures*, Coupling offset of the drawn first integrator).
+The extracted integrator clocked in each mode (int1 configuration, same run): per-clock gain 0.20006 to 0.20013, settling at most 0.235 mV fast and 0.034 mV slow over the last tenth of phase 2, output common mode within 46.6 mV of VCM, cin_match 0.15 to 0.17%, offset referred to the input +0.07 to +0.16 mV at the three corners. The layout before it carried -8.8 to -12.6 mV of offset from switch lines coupled onto one side's top plates (*Design failures*, Coupling offset of the drawn first integrator).
 
 These figures come from the blocks' own benches, run through `signoff sim` at tt outside the sign-off run:
 
@@ -67,7 +72,7 @@ These figures come from the blocks' own benches, run through `signoff sim` at tt
 | comparator | offset and hysteresis | below the 0.13 mV step of the bench's fine ramp in both modes | same |
 | IC fit | Ispec per square, n (NMOS / PMOS) | 281 nA, 1.34 / 117 nA, 1.53 | ic bench, tt |
 | OTA1 | input-pair IC, fast / slow | 1.60 to 1.63 / 0.095 to 0.108 | operating point of OTA1 in the whole modulator, tt (ic_op bench) |
-| modulator | slow-scan power held at fast-scan bias | 194.8 uW | dc_slow, tt, second transient, in the sign-off run above |
+| modulator | slow-scan power held at fast-scan bias | 194.8 uW (21.4 uW at slow-scan bias) | dc_slow, tt, second transient, in the sign-off run above |
 
 The IC figures are from `make ic` at commit 26e354e (schematic OTA in the ic_op bench); an earlier record of the same fit read 270 nA and 1.32 for the NMOS, and what moved it was not looked into.
 
@@ -79,7 +84,7 @@ Run the whole modulator in fast-scan mode with DC inputs of +0.25 and -0.5 FS at
 
     make demo
 
-Build everything from source, run the Tcl tests and run both sign-off configurations side by side (about 90 minutes on 8 cores; `.ci/run` refuses a machine with fewer):
+Build everything from source, run the Tcl tests and run both sign-off configurations side by side (about 80 minutes on 8 cores; `.ci/run` refuses a machine with fewer):
 
     make test
 

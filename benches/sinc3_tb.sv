@@ -118,11 +118,14 @@ module sinc3_tb;
         wait (model.ready);
         half = 0.5e9 * model.period;
 
+        // reset leaves in the middle of the clkd low phase, away from its edges
         repeat (4) begin
             #(half) clk = 1;
             #(half) clk = 0;
         end
-        rst_n = 1;
+        #(half) clk = 1;
+        #(half / 2) rst_n = 1;
+        #(half / 2) clk = 0;
 
         run_words("+0.25 FS", dc_words, 0.25);
         run_words("-0.5 FS", dc_words, -0.5);

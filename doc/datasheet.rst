@@ -251,6 +251,7 @@ din is constrained to change between 244 and 294 ns after the sampling edge, sin
 The figures are from the flow bench of the sign-off run of commit 74eccbd (routed layout).
 The setup slack is large because the clock period is 488 ns, and the worst setup path runs from din to the first integrator.
 The kit's KLayout deck is run without its density rules, since the block carries no metal fill of its own.
+The decimator's layout is not checked by LVS, because the stock flow's LVS step fails as installed on this kit.
 
 Performance
 -----------

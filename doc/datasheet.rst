@@ -229,7 +229,7 @@ Decimator implementation
 The filter is synthesised and placed and routed by the stock OpenROAD flow on sg13g2_stdcell (``make flow``, or the flow bench of the sign-off).
 The flow repairs timing at the slow (1.08 V, 125 °C) and the fast (1.32 V, -40 °C) libraries, and the slack is then read from the routed design with its extracted parasitics, one library at a time, with a 5% derate on cell and net delays.
 din is constrained to change between 244 and 294 ns after the sampling edge, since DOUT changes at the falling edge of CLKD and reaches the filter through the comparator's latch and the level shift.
-In the dc_fast runs of the same sign-off run (schematic, tt, ss_cold and ff_hot) DOUT crossed VDDD/2 255.3 to 259.2 ns after each rising edge of CLKD, inside that window. In slow-scan mode the same edges lie about 2 µs apart, so the fast-scan constraint is the harder one.
+In the dc_fast runs of the sign-off run of commit 74eccbd (schematic, tt, ss_cold and ff_hot) DOUT crossed VDDD/2 255.3 to 259.2 ns after each rising edge of CLKD, inside that window. In slow-scan mode the same edges lie about 2 µs apart, so the fast-scan constraint is the harder one.
 
 .. list-table::
    :header-rows: 1

@@ -64,12 +64,10 @@ unit:
 signoff: cells layout build/layout/int1.spice
 	$(MAKE) -j 2 -k signoff-int1-run signoff-models-run
 
-# the two configurations run side by side, and every part runs whether or not another fails
+# the unit tests and the two configurations run side by side, and every part runs whether or not
+# another fails
 test: cells layout build/layout/int1.spice
-	status=0; \
-	$(MAKE) unit || status=1; \
-	$(MAKE) -j 2 -k signoff-int1-run signoff-models-run || status=1; \
-	exit $$status
+	$(MAKE) -j 3 -k unit signoff-int1-run signoff-models-run
 
 signoff-int1-run:
 	signoff run signoff/int1.toml -j 2

@@ -1,8 +1,8 @@
 dc_fast: modulator at 2.048 MHz, +0.25 FS then -0.5 FS
 .param period=488.28125n
-* the loop settles within a few clocks of an input step, so judged windows begin 16 clocks after it
-* and 208 clocks per input still judge all 64 decimation phases
-.param tstart=5u lead=32 hold=208 wait=16
+* the loop settles within a few clocks of an input step, so judged windows begin 8 clocks after it
+* (32 after the clock starts) and 200 clocks per input still judge all 64 decimation phases
+.param tstart=5u lead=24 hold=200 wait=8
 .param tchange={tstart + (lead + hold) * period + 0.75 * period}
 .param tstop={tstart + (lead + 2 * hold + 3) * period}
 .param upos=0.25 uneg=-0.5

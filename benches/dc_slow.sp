@@ -1,11 +1,11 @@
 dc_slow: modulator at 250 kHz, +0.25 FS then -0.5 FS
 .param period=4u
-* the loop settles within a few clocks of an input step, so judged windows begin 16 clocks after it
-* and 208 clocks per input still judge all 64 decimation phases
-.param tstart=5u lead=32 hold=208 wait=16
+* the loop settles within a few clocks of an input step, so judged windows begin 8 clocks after it
+* (32 after the clock starts) and 200 clocks per input still judge all 64 decimation phases
+.param tstart=5u lead=24 hold=200 wait=8
 .param tchange={tstart + (lead + hold) * period + 0.75 * period}
 .param tstop={tstart + (lead + 2 * hold + 3) * period}
-.param upos=0.25 uneg=-0.5 fastbias=0
+.param upos=0.25 uneg=-0.5
 .csparam p_vdd={vdd} p_vddd={vddd} p_tstop={tstop} p_tpos={tstart + lead * period} p_tneg={tchange}
 .csparam p_upos={upos} p_uneg={uneg} p_period={period} p_tstart={tstart} p_wait={wait}
 .csparam p_tedge={tstart + 0.25 * period}
@@ -13,14 +13,15 @@ dc_slow: modulator at 250 kHz, +0.25 FS then -0.5 FS
 .include $ROOT/benches/dsm_fixture.sp
 
 xclksrc clk_src 0 clocktrain td={tstart + 0.25 * period} per={period} amp={vdd}
-vmode mode_src 0 {fastbias * vdd}
+vmode mode_src 0 0
 vinp inp_src 0 pwl(0 0 {tstart} {vcm + 0.75 * upos} {tchange} {vcm + 0.75 * upos} {tchange + 2n} {vcm + 0.75 * uneg})
 vinn inn_src 0 pwl(0 0 {tstart} {vcm - 0.75 * upos} {tchange} {vcm - 0.75 * upos} {tchange + 2n} {vcm - 0.75 * uneg})
 
 .save v(clkd) v(dout) i(vdd) i(vddd)
 .save v(clk) v(xdut.x1p) v(xdut.x1n) v(xdut.x2p) v(xdut.x2n) v(xdut.d)
-* steps of at most 25 ns, since with 100 ns mismatch sample 4 at tt stopped on a clock edge 170 us in
-.tran {period / 400} {tstop} 0 {period / 160} uic
+* a fortieth of the period, as in fast-scan mode: the stop with 100 ns steps on record came before the
+* stepped clock source and the output latch without stacked nodes (design failures, slow-scan step limit)
+.tran {period / 400} {tstop} 0 {period / 40} uic
 
 .control
 set num_threads=1
@@ -47,18 +48,5 @@ echo power_from = $&p_tpos >> params.txt
 echo power_to = $&p_tstop >> params.txt
 echo period = $&p_period >> params.txt
 echo t_edge = $&p_tedge >> params.txt
-
-* the same modulator held at fast-scan bias for 32 clocks, power from the last 16
-* the times go to params.txt before the second run, whose plot hides this one's vectors
-let t32 = p_tstart + 32 * p_period
-let t16 = p_tstart + 16 * p_period
-let tstep = p_period / 400
-let tmax = p_period / 160
-echo fastbias_from = $&t16 >> params.txt
-echo fastbias_to = $&t32 >> params.txt
-alterparam fastbias = 1
-reset
-tran $&tstep $&t32 0 $&tmax uic
-wrdata fastbias.txt i(vdd) i(vddd)
 .endc
 .end

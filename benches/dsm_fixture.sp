@@ -2,6 +2,10 @@
 * the deck drives clk_src, mode_src, inp_src and inn_src
 * the charge-set nodes have no operating point, so every run powers up from zero (tran uic)
 
+* klu in place of sparse solves these decks with the same time points and iterations in less cpu
+* (timing record); the held-network decks keep sparse, where klu found a false operating point
+.option klu
+
 .include $ROOT/spice/int1.sp
 .include $ROOT/spice/int2.sp
 .include $ROOT/spice/dsm.sp

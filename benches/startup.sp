@@ -1,11 +1,14 @@
 startup: whole modulator from a supply ramp, from both wrong common-mode charges and after a brown-out
 .param period=488.28125n mode_fast=1 tramp=10u
-.param kick_high=1 kick_low=1 bo_time=1
+.param kick_high=1 kick_low=1 bo_time=1 guard_start=0
 
 .include $ROOT/spice/int1.sp
 .include $ROOT/spice/int2.sp
 .include $ROOT/spice/dsm.sp
 .include $ROOT/benches/clocktrain.sp
+
+* klu, as in the other whole-modulator decks (dsm_fixture.sp)
+.option klu
 
 * supply ramp, brown-out to 1 V for 1 us at bo_time
 vdd vdd 0 pwl(0 0 {tramp} {vdd} {bo_time} {vdd} {bo_time + 1u} 1 {bo_time + 2u} 1 {bo_time + 3u} {vdd})
@@ -24,6 +27,15 @@ rinn vcm_src inn 1k
 * bias sink with about 0.1 V of compliance, as the transistor that draws it
 bibias ibias 0 i = 1u * tanh(v(ibias) / 0.05)
 rbias ibias 0 1g
+
+* breakpoints every 12.2 ns through the ramp and the brown-out of the slow-scan pass, which hold its
+* steps there to the fast-scan limit, since with 25 ns steps the ss_cold ramp stopped at vdd = 0.90 v,
+* where the comparator's output latch leaves its balance (design failures, start-up ramp through the
+* output latch); the fast-scan pass moves them past its end with guard_start
+vguardramp guardramp 0 pulse(0 1 {guard_start} 12.2n 12.2n 1p 24.4n {ceil((tramp + 0.5u) / 24.4n)})
+rguardramp guardramp 0 1meg
+vguardbo guardbo 0 pulse(0 1 {bo_time + guard_start} 12.2n 12.2n 1p 24.4n {ceil(3.5u / 24.4n)})
+rguardbo guardbo 0 1meg
 
 xclksrc clk_src 0 clocktrain td={tramp} per={period} amp={vdd}
 rclk clk_src clk 1k
@@ -66,14 +78,12 @@ set num_threads=1
 foreach mode 1 0
   if $mode = 1
     let per = 488.28125e-9
-    let limit = per / 40
+    let guard = 1
   else
     let per = 4e-6
-    * the fast-scan limit, not a 160th of the period: with 25 ns steps the ss_cold slow-scan run
-    * stopped 3.01 us into the ramp, at vdd = 0.90 v, where the comparator's output latch leaves its
-    * balance and d rose 0.26 v in one step (Design failures, Start-up ramp through the output latch)
-    let limit = 488.28125e-9 / 40
+    let guard = 0
   end
+  let limit = per / 40
   let kh = 10e-6 + 66.1 * per
   let kl = kh + 66 * per
   let bo = kl + 66 * per
@@ -84,6 +94,7 @@ foreach mode 1 0
   alterparam kick_high = $&kh
   alterparam kick_low = $&kl
   alterparam bo_time = $&bo
+  alterparam guard_start = $&guard
   reset
   let tmax = limit
   let tstep = per / 400

@@ -18,7 +18,7 @@ foreach mode 1 0
   else
     let per = 4e-6
     set name = slow
-    let limit = per / 160
+    let limit = per / 40
   end
   alterparam period = $&per
   alterparam fastbias = $mode

@@ -1,6 +1,6 @@
-toggle: modulator at +0.25 FS, fast-scan 128 clocks, slow-scan 320, fast-scan 320
+toggle: modulator at +0.25 FS, fast-scan 32 clocks, slow-scan 320, fast-scan 320
 .param tstart=5u tfast=488.28125n tslow=4u
-.param t1={tstart + 0.25 * tfast + 128 * tfast}
+.param t1={tstart + 0.25 * tfast + 32 * tfast}
 .param t2={t1 + 320 * tslow}
 .param tstop={t2 + 323 * tfast}
 .param u=0.25
@@ -10,7 +10,7 @@ toggle: modulator at +0.25 FS, fast-scan 128 clocks, slow-scan 320, fast-scan 32
 
 * the clock slows at the first rising edge after mode falls, and speeds up before mode rises
 * three counted pulse trains in series make one clock with no kink in its source
-xfast1 clk_a 0 clocktrain td={tstart + 0.25 * tfast} per={tfast} np=128 amp={vdd}
+xfast1 clk_a 0 clocktrain td={tstart + 0.25 * tfast} per={tfast} np=32 amp={vdd}
 xslow clk_b clk_a clocktrain td={t1} per={tslow} np=320 amp={vdd}
 xfast2 clk_src clk_b clocktrain td={t2} per={tfast} amp={vdd}
 

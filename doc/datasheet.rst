@@ -4,7 +4,7 @@ DonDualBias delta-sigma modulator
 DonDualBias digitises the differential output of the programmable-gain amplifier of an electrochemical voltammetry sensor chip.
 It is a fully differential, second-order, 1-bit, discrete-time delta-sigma modulator in IHP SG13G2 sg13_hv devices at 3.3 V, followed by a sinc3 decimate-by-256 filter in sg13g2_stdcell at 1.2 V.
 One pin, MODE, selects the clock plan and the amplifier bias together.
-In fast-scan mode the OTAs run at 16 times their slow-scan current with their input pairs in moderate inversion, and in slow-scan mode the input pairs sit in weak inversion, so the slow-scan modulator draws about a tenth of the fast-scan power at the same resolution.
+In fast-scan mode the OTAs run at 16 times their slow-scan current with their input pairs in moderate inversion, and in slow-scan mode the input pairs sit in weak inversion, so the slow-scan modulator draws about a tenth of the fast-scan power at the same resolution (schematic first integrator; the wiring of the drawn integrator's phase and select lines raises the power in both modes, *Modes*).
 Offset is untrimmed.
 
 Block diagram
@@ -147,12 +147,13 @@ Modes
    * - OTA1 input-pair inversion coefficient at tt
      - 1.60 to 1.63
      - 0.095 to 0.108
-   * - power at tt, 3.3 V, bias current included
+   * - power at tt, 3.3 V, bias current included, schematic first integrator
      - 231.8 µW
      - 21.4 µW
 
 The inversion coefficients come from ``make ic`` at commit 26e354e (the operating point of OTA1 in the whole modulator, schematic OTA, and a fit of the specific current of the sg13_hv devices at tt).
 The powers come from dc_fast and dc_slow at tt in the sign-off run named under *Performance*.
+The runs use the schematic first integrator. The wiring of the drawn integrator's phase and select lines, which they leave out, raises the power in both modes.
 In slow-scan mode the decimator's words cover 488 Hz of the 500 Hz band.
 The SNDR figures are computed from the bitstream over the whole band.
 
@@ -183,6 +184,7 @@ dc_slow measures the same modulator twice at 250 kHz, once with the slow-scan bi
 
 The slow-scan bias saves 173.4 µW (a factor of 9.1) at the same clock.
 The figures are dc_slow's ``power_uw`` and ``power_fastbias_uw`` and dc_fast's ``power_uw`` at tt in the sign-off run of commit 74eccbd (schematic netlists with the OTA, CMFB and transmission gates from their capacitance-only extraction), each the mean supply power from VDD and VDDD including the 1 µA bias current.
+The runs use the schematic first integrator. The wiring of the drawn integrator's phase and select lines, which they leave out, raises the power in both modes.
 
 Decimator
 ---------
@@ -262,6 +264,7 @@ The figures come from one whole sign-off run, ``.ci/run`` in a fresh clone of co
 No row is pending.
 Source names what was simulated: the schematic is the netlist of the xschem leaves and the SPICE levels above them, with the drawn OTA, CMFB and transmission gates simulated from their capacitance-only extraction (extracted OTA where the OTA bench alone is run); the model is the real-number SystemVerilog model with its parameters from the block benches of the same corner; RTL is the decimator in Icarus; routed layout is the output of the OpenROAD flow.
 Noise is an estimate from ``.noise`` plus kT/C, since ngspice has no periodic noise analysis.
+The power rows are those of the schematic first integrator. The wiring of the drawn integrator's phase and select lines, which the modulator's runs leave out, raises the power in both modes.
 
 .. include:: spec_dsm.rst
 

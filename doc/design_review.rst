@@ -142,13 +142,13 @@ R14 to R18 come from reading the netlists and waveforms of the first built modul
      - Power-up passed through latch resolution on kinked bench sources.
      - Slow-scan mismatch samples at tt stopped 0.8 to 1.1 µs into the supply ramp, near VDD = 0.55 V.
      - serious
-     - Smooth bench sources (a tanh bias sink, counted pulse trains for the toggle clock), and a slow-scan step limit of 25 ns in the dc benches and of 12.2 ns, the fast-scan one, in the start-up bench, whose ss_cold ramp stopped with 25 ns steps once the comparator's output latch had no stacked node (*Design failures*, Start-up ramp through the output latch). A preference capacitor on the comparator's SR latch only moved the stop to another sample (*Design failures*). The dc, toggle, loop and timing benches start at full supply with the SR latch set, and the start-up bench keeps the ramp.
+     - Smooth bench sources (a tanh bias sink, counted pulse trains for the toggle clock), and steps of at most 12.2 ns, the fast-scan limit, through the start-up bench's supply ramp and brown-out, whose ss_cold ramp stopped with 25 ns steps once the comparator's output latch had no stacked node (*Design failures*, Start-up ramp through the output latch). Elsewhere the step limit is a fortieth of the clock period in both modes (*Design failures*, Sign-off past CI's time limit). A preference capacitor on the comparator's SR latch only moved the stop to another sample (*Design failures*). The dc, toggle, loop and timing benches start at full supply with the SR latch set, and the start-up bench keeps the ramp.
      - The dc_slow runs at every corner and sample, whose supply ramps now reach their ends, and the start-up bench, which keeps the ramp. Stops later in a run came from regenerative events and from a netlist whose line order changed with every build (*Design failures*, Stops at regenerative events). The dc, toggle, loop and timing benches no longer pass through a ramp, and in the sign-off run of commit 4adbd9b no run stopped before its first clock. In the run of commit 5e3717b the start-up ramp at ss_cold stopped at VDD = 0.90 V with the new output latch (*Design failures*, Start-up ramp through the output latch); in that of commit 0906263, with the 12.2 ns limit, every start-up run reached its end.
    * - R17
      - The CPU budget did not close.
      - The benches as first built needed about 16,000 clocks at 3.8 s each, two hours on 8 cores.
      - serious
-     - Fewer events per clock edge (R18), judged windows from 16 clocks after each input step as the measured step response allows, the extracted OTA's fingers merged back into one device each, and the timing record.
+     - Fewer events per clock edge (R18), judged windows from 8 clocks after each input step as the measured step response allows, the extracted OTA's fingers merged back into one device each, and the timing record.
      - *Timing record*: 89 minutes for the whole CI of commit 4adbd9b on 8 cores and 113 minutes for that of commit 0f879c4 (a diagnostic run beside it), and 86 minutes for that of commit 0906263 with runs of its own beside it (78.5 for 5e3717b), within the 120-minute limit and far above the 30-minute aim.
    * - R18
      - The clock generator drove floating nodes far beyond the rails.
@@ -161,6 +161,7 @@ Findings on the corners landing
 -------------------------------
 
 R19 to R25 come from reading the landed configuration, the sign-off tool's source and the timing record, and from running the int1 sign-off and two whole-modulator runs on a clean clone.
+S3 was found when a later landing's CI was stopped at its limit, and is kept here in the same form.
 
 .. list-table::
    :header-rows: 1
@@ -214,3 +215,9 @@ R19 to R25 come from reading the landed configuration, the sign-off tool's sourc
      - minor
      - Lean block benches of the OTA and the comparator alone, the int1 configuration beside the models configuration, the block benches and the fault stage in the timing record, and ``.ci/run`` stops at once with a plain message on a machine with fewer than 8 cores.
      - *Timing record*.
+   * - S3
+     - The sign-off did not end within CI's 120 minutes.
+     - The CI run of commit 116b1fe was stopped at 7,200 s. On the machine used here a clock cost about half again the recorded CPU seconds, and dc_slow, start-up and a dc_fast mismatch sample, which the row order runs one after another, came to about two hours.
+     - serious
+     - KLU for the whole-modulator decks, a fortieth of the period as the slow-scan step limit outside the start-up ramp and brown-out, dc windows judged from 8 clocks after each input step and 32 after the clock starts, the fast-bias run at the nominal tt run alone, a 32-clock lead in the toggle bench, the unit tests beside the sign-off and longer bench time-outs. No circuit or tolerance of the sign-off changed. These cut about a seventh of the CPU, and on that machine about a fifth more must go. ``trtol=10`` would cut another eighth but has not run at every corner, and ``trtol=14`` still stops the start-up deck at tt.
+     - *Timing record*: the CI of commit e15b187 ended SIGNOFF PASS after 140 minutes on the machine used, so the finding stays open.

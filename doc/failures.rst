@@ -78,14 +78,15 @@ Its waveforms up to the stop show the comparator's SR latch resolving (D at 0.48
 The extra Newton iterations allowed by ``itl4`` changed nothing, since ngspice already allows at least 100.
 A stop at a slow event at low supply is consistent with the restart from the last iterate described under *Stops at regenerative events*, and each change to the circuit only moved it.
 The dc, toggle, loop, timing and operating-point benches therefore start at full supply with the SR latch set (D = 0, DB = VDD) and start the clock after 5 us, which the architecture's plan allows for these benches, while the start-up bench keeps the ramp, since the ramp is what it judges.
-Sample 4 started that way ran its first 10 slow-scan clocks without trouble; with a 100 ns step limit it stopped on a clock edge 170 us in, so the slow-scan limit stays at 25 ns.
+Sample 4 started that way ran its first 10 slow-scan clocks without trouble; with a 100 ns step limit it stopped on a clock edge 170 us in, so the slow-scan limit was set to 25 ns.
+That stop came before the stepped clock source and the output latch without stacked nodes (below), and with both the dc_slow bench at a 100 ns limit ran to its end at tt with its four mismatch samples and at ss_cold and ff_hot (``signoff sim``, commit cbc789a, *Sign-off past CI's time limit*), so the dc benches now limit their steps to a fortieth of the period in both modes.
 The design review's ramp case, mismatch samples 2 and 4 of dc_slow at tt through the ramp, stays listed here: in that run of be2b525 sample 2 passed the ramp and sample 4 stopped in it.
 
 Fast-bias power window
 ----------------------
 
 dc_slow printed nothing after a finished run, because its control block read the fast-bias window times after the second transient had made a new plot current.
-The window times are now written to params.txt before the second transient starts.
+The fast-bias run is now a deck of its own (``benches/dc_slow_fastbias.sp``), run after the slow-scan deck at the typical corner's nominal run, and it writes its window times once its transient has ended.
 
 Clock generator beyond the rails
 --------------------------------
@@ -274,8 +275,11 @@ Its waveforms up to the stop: the clock has not started (it starts at the end of
 The failing step of 25 ns moved D by a further 0.26 V; Newton held the latch's nodes still for several of its iterations, but did not converge; the first evaluation beyond 50 V was in integrator 2's DAC switch (xsrpn), the iterates then went to 1e52 and NaN, and every retry started from there.
 It is the low-supply latch resolution of the slow-scan supply ramp (above), met now in the new output latch; with the old one the start-up runs had reached their ends at all three corners.
 Copies cut to the ramp and a brown-out 2 us after it, in both modes at tt, ss_cold and ff_hot: with the 25 ns slow-scan limit ss_cold stopped at the same instant and tt and ff_hot ran through; with the fast-scan limit of 12.2 ns in both modes all six ran through, ss_cold and ff_hot with one to three recovered Newton failures.
-The start-up bench now limits its slow-scan steps to 12.2 ns, as in fast-scan mode, which adds points between the slow-scan edges; the dc and toggle benches start at full supply and keep their limits.
+The start-up bench then limited its slow-scan steps to 12.2 ns, as in fast-scan mode, which added points between the slow-scan edges; the dc and toggle benches start at full supply and keep their limits.
 With it the whole start-up bench (``signoff sim`` at tt, ss_cold and ff_hot, commit 0906263) ran to its end at each corner: 29.4 / 15.2 mV at tt, 26.2 / 15.6 mV at ss_cold and 39.4 / 18.1 mV at ff_hot (fast / slow), against 29.4 / 15.2 and 39.4 / 18.1 mV with the 25 ns limit at tt and ff_hot.
+Since commit 8b396c3 the 12.2 ns bound holds only where the supply moves: a source of breakpoints every 12.2 ns through the slow-scan ramp and brown-out keeps every step there at or below it, and the rest of the slow-scan pass has the dc benches' limit of a fortieth of the period.
+Copies cut to the ramp, six clocks with both kicks and the brown-out ran through in both modes at tt, ss_cold and ff_hot, with steps of at most 6.5 ns in the guarded windows.
+A first version of that source, with a pulse width of 0, made no breakpoints after its first rise (its output stayed near 1 V, as if ngspice took the zero width as not given), and its slow-scan ramp at ss_cold stopped at VDD = 0.71 V after 100 ns steps; the source now has a width of 1 ps, and the cut copies above show its steps.
 
 Coupling offset of the drawn first integrator
 ---------------------------------------------
@@ -294,7 +298,7 @@ Input change at the end of phase 1
 
 The dc benches change their input at the falling edge of the clock, which the clock generator turns into the end of phase 1 a few nanoseconds later, so Cs1 opens while the input source is partway through its 2 ns edge.
 The clock before the change therefore integrates an input that neither the bench nor the model knows: replayed with the ideal loop equations, that clock's x1 increment was 46 mV off in both modes, where every other clock was within 1 mV.
-The sinc2 figures are unaffected, since judged windows begin 16 clocks after the change.
+The sinc2 figures are unaffected, since judged windows begin 8 clocks after the change.
 The increment replay leaves that one clock out and compares every other clock from the 16th.
 
 A planted fault that the block benches could not measure
@@ -313,3 +317,25 @@ The decimator's flow bench met every row when run alone and through ``signoff si
 The two constraint files are left by a step whose target is another file, and the parallel make looked for them before that step had run.
 ``make -j 2 -k flow`` in a clone of commit 5d469d5 stopped the same way.
 The flow script now clears MAKEFLAGS, MFLAGS, MAKELEVEL and MAKEOVERRIDES and runs the flow with ``-j 1``, and ``make -j 2 -k flow`` at commit 74eccbd ran it to its end with the figures of the runs alone (no violation, setup slack 190.27 and 192.49 ns, hold slack 0.371 and 0.097 ns at the slow and fast libraries).
+
+Sign-off past CI's time limit
+-----------------------------
+
+The CI run of commit 116b1fe was stopped at CI's limit of 7,200 s, with the int1 configuration signed off and the modulator's configuration still running; the same netlists and benches had passed in 5,275 s at the landing before.
+On the machine used here the timing bench at tt took 4.25 and 4.49 CPU seconds a clock (fast, slow) at the recorded 455 and 572 time points, where the timing record holds 2.85 and 3.25 s, and copies of its fast-scan part took 1.1 to 1.6 times as long as one alone when four to eight ran together, varying from one minute to the next.
+No circuit changed. The time points and Newton iterations of a clock were cut instead, and the netlists and the tolerances of the sign-off are as they were:
+
+- KLU solves every whole-modulator deck (the held-network and noise decks keep Sparse): the same time points and iterations, in 8.6 and 9.0% less CPU in one pair of timing-bench copies run side by side (fast, slow) and 2% less in another.
+- dc_slow and the start-up bench's slow-scan pass limit their steps to a fortieth of the period, as fast-scan mode does, which takes 11% of the Newton iterations off a slow-scan clock; the start-up bench keeps steps of at most 12.2 ns through its ramp and brown-out with a source of breakpoints (*Start-up ramp through the output latch*).
+- The toggle bench runs 64 fast-scan clocks before its first mode change instead of 128, since the loop and its common mode settle well within that (the dc benches judge from 48 clocks after the clock starts).
+- The unit tests run beside the two configurations, and the time-outs of the long benches were raised to about twice the run times below.
+
+With the first three changes, whole-modulator runs beside seven or eight others (``signoff sim``, commit cbc789a, start-up still with its 12.2 ns limit throughout) took 41 minutes (dc_slow at tt, transistor deck), 51 (start-up at ss_cold) and 60 (toggle at ss_cold).
+With 21 such runs on eight workers, the locked row order runs three of them one after another (dc_slow, then start-up, then a dc_fast mismatch sample), so the sign-off's length follows that chain and the machine's speed.
+The CI run of commit 8b396c3 (``.ci/run`` in a fresh clone, nothing else running) had still not ended at 120 minutes, with the four dc_fast mismatch samples running; every run that had ended met its rows, the dc_fast and start-up fast-scan figures to the printed digit of the run of commit 74eccbd. Left to go on it ended SIGNOFF PASS for both configurations after 148 minutes, so CI's limit stays unmet on this machine (*Timing record*).
+
+Copies of the timing deck with one setting changed at a time showed that the stepped clock source and the step limits cost only 2 to 4% of a clock's Newton iterations each, and that the rest is the circuit's own switching under the truncation-error control (*Timing record*, What sets a clock's cost).
+``trtol=10`` would take 12% off, but ``trtol=14``, which would take 21%, still stops the start-up deck at tt at 79.84 us, so ``trtol`` stays at its default.
+The dc benches now judge from 8 clocks after each input step and 32 after the clock starts, which the bitstreams of every dc run of commit 8b396c3 allow to the printed digit, the fast-bias run is left to the nominal tt run of dc_slow, and the toggle bench leads with 32 fast-scan clocks.
+The CI run of commit e15b187 with them ended its spec check after 7,672 s and the whole run, SIGNOFF PASS for both configurations, after 8,388 s (140 minutes), so CI's limit is still unmet on this machine.
+With every saving measured that keeps the tolerances, a list schedule of the measured runs still gives about 137 minutes, and with ``trtol=10`` and the start-up bench's two passes run side by side as well, about 118, two minutes inside the limit. Copies of the e15b187 decks with ``trtol=10`` (start-up at every corner, three dc runs, the toggle to 160 or 400 us) all ran through, but dc_fast at ss_cold moved by one sinc2 step, so it was not adopted (*Timing record*).

@@ -32,7 +32,20 @@ if {[catch {
 } message]} {
     fail $message
 }
-set options [expr {$mode eq "slow" ? "-fastbias" : ""}]
+
+# slow-scan power at fast-scan bias, for the datasheet, at the typical corner's nominal run only
+set options {}
+if {$mode eq "slow" && [dict get $setting seed] eq "" && [info exists env(SIGNOFF_CORNER)] \
+        && $env(SIGNOFF_CORNER) eq "tt"} {
+    set bench [file join [file dirname $here] benches dc_slow_fastbias.sp]
+    if {[catch {
+        set deck [spicedeck::compose $bench [dict get $setting header] [dict get $setting netlist]]
+        spicedeck::run $deck $folder dc_slow_fastbias [dict get $setting temp] 0
+    } message]} {
+        fail $message
+    }
+    set options -fastbias
+}
 if {[catch {exec [info nameofexecutable] [file join $here dcpost.tcl] {*}$options $folder} figures]} {
     fail $figures
 }

@@ -339,3 +339,4 @@ Copies of the timing deck with one setting changed at a time showed that the ste
 The dc benches now judge from 8 clocks after each input step and 32 after the clock starts, which the bitstreams of every dc run of commit 8b396c3 allow to the printed digit, the fast-bias run is left to the nominal tt run of dc_slow, and the toggle bench leads with 32 fast-scan clocks.
 The CI run of commit e15b187 with them ended its spec check after 7,672 s and the whole run, SIGNOFF PASS for both configurations, after 8,388 s (140 minutes), so CI's limit is still unmet on this machine.
 With every saving measured that keeps the tolerances, a list schedule of the measured runs still gives about 137 minutes, and with ``trtol=10`` and the start-up bench's two passes run side by side as well, about 118, two minutes inside the limit. Copies of the e15b187 decks with ``trtol=10`` (start-up at every corner, three dc runs, the toggle to 160 or 400 us) all ran through, but dc_fast at ss_cold moved by one sinc2 step, so it was not adopted (*Timing record*).
+The same benches (commit 5c78b21) ended SIGNOFF PASS after 89 minutes on a machine where the timing bench's clock costs 2.83 s instead of 4.4, so CI's limit holds on that machine and not on the slower one.

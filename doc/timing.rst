@@ -455,3 +455,52 @@ None stopped.
      - 0.098, 21.442
 
 dc_fast at ss_cold moved by one sinc2 step, so ``trtol=10`` does not keep every figure at its grain, the test the design review applied to KLU, and the toggle runs, the other dc corners and the other mismatch samples were not run with it to their ends.
+
+
+Sign-off run of commit 5c78b21
+------------------------------
+
+Commit 5c78b21 carries the benches of commit e15b187 unchanged.
+On the machine of this run the timing bench at tt (``signoff sim``, alone) took 2.83 and 2.63 CPU seconds a clock (fast, slow) at 455 and 459 time points a clock, against 4.4 and 4.5 s on the machine of the two runs above, so a clock cost about two thirds as much.
+
+``.ci/run`` in a fresh clone of commit 5c78b21 with an empty HOME and CI=true, 8 cores, with nothing else running, ended with exit 0 and SIGNOFF PASS for both configurations after 5,330 s (89 minutes), inside CI's limit of 120 minutes.
+Its spec check passed all 58 rows after 4,922 s, and its three planted faults were caught in 402 s.
+The int1 configuration ended SIGNOFF PASS beside it (spec check 192 s, planted faults 309 s).
+
+.. list-table::
+   :header-rows: 1
+
+   * - bench
+     - runs
+     - minutes per run
+   * - toggle
+     - 3
+     - 42 to 44
+   * - start-up
+     - 3
+     - 32 to 34
+   * - dc_slow
+     - 7
+     - 25 to 28, and 30 at the nominal tt run with the fast-bias run and the model part
+   * - dc_fast
+     - 7
+     - 20 to 22, and 25 to 26 at the three nominal runs with the model part
+   * - flow
+     - 1
+     - 7.4
+   * - ota1
+     - 3
+     - 2.2 to 4.5
+   * - loop
+     - 1
+     - 3.2
+   * - model
+     - 3
+     - 2.5 to 3.0
+
+Each run took about 0.64 times as long as the same run of commit e15b187, about the ratio of the timing bench's cost of a clock on the two machines.
+The start-up runs again began when the nominal dc_slow runs ended, 26 to 30 minutes in, and the last dc_fast mismatch samples when the start-up runs ended, so that chain still sets the end of the spec check.
+The runs add up to about 37,000 CPU seconds.
+On a machine where a clock costs as much as on the machine of commit e15b187 the same sign-off takes about 140 minutes, so CI's limit is met only on the faster machine (*Design review*, S3).
+
+Every row was met. The dc errors, power, start-up and toggle errors and increment gaps are those of the run of commit e15b187 to the printed digit, and the agreement gaps too except the slow-scan one at tt, 0.023 against 0.019% FS (schematic transistor figures against the model).

@@ -17,15 +17,15 @@ Both integrators are bottom-plate sampled with Cs/Ci = 0.2 in cap_cmim (Cs1 = 1 
 
 The figures below come from one whole sign-off run (`.ci/run` in a fresh clone of commit 74eccbd of this tree with an empty HOME, 8 cores, 81 minutes of wall time, with two runs of the decimator flow beside it near its start, for 10 minutes and for about one). It ended SIGNOFF PASS for the modulator and for int1, with every planted fault caught and nothing pending. Every transistor figure is a simulation of the schematic netlists with the drawn OTA, CMFB and transmission gates simulated from their capacitance-only extractions. Model figures come from the real-number model with its parameters from the block benches of the same corner. Every one of the 20 whole-modulator runs reached its end. The transistor and model figures are the same, to the digits printed, as in the run of commit 1b8f0bf before the decimator was added. The modulator's runs do not include the int1 layout, which has its own configuration. The power figures here are therefore those of the schematic first integrator. The wiring of the drawn integrator's phase and select lines, which these runs leave out, raises the power in both modes.
 
-The present benches differ from that run's: the whole-modulator decks solve with KLU, dc_slow and the start-up bench's slow-scan pass limit their steps to a fortieth of the period outside the start-up ramp and brown-out, the dc benches judge from 8 clocks after each input step and 32 after the clock starts (427 clocks a run), dc_slow's run at fast-scan bias is made at its nominal tt run alone, and the toggle bench runs 32 fast-scan clocks before its first mode change. A sign-off run of commit e15b187 with them (`.ci/run` in a fresh clone, 8 cores, nothing else running) ended SIGNOFF PASS for both configurations, with all 58 rows met and every planted fault caught, but only after 140 minutes (8,388 s) on the machine used, so it does not meet CI's limit of 120 minutes (timing record). Its figures are those of the table below except these:
+The present benches differ from that run's: the whole-modulator decks solve with KLU, dc_slow and the start-up bench's slow-scan pass limit their steps to a fortieth of the period outside the start-up ramp and brown-out, the dc benches judge from 8 clocks after each input step and 32 after the clock starts (427 clocks a run), dc_slow's run at fast-scan bias is made at its nominal tt run alone, and the toggle bench runs 32 fast-scan clocks before its first mode change. A sign-off run of commit 5c78b21 with them (`.ci/run` in a fresh clone with an empty HOME, 8 cores, nothing else running) ended SIGNOFF PASS for both configurations after 89 minutes (5,330 s), with all 58 rows met and every planted fault caught. On a slower machine, where a clock cost about half again as much CPU, the same benches took 140 minutes (commit e15b187), over CI's limit of 120 minutes (timing record). The figures of the run of commit 5c78b21 are those of the table below except these:
 
-| row | tt | ss_cold | ff_hot | run of commit e15b187 |
+| row | tt | ss_cold | ff_hot | run of commit 5c78b21 |
 |---|---|---|---|---|
 | sinc2 DC error, fast-scan | 0.098 | 0.049 | 0.146 | dc_fast, transistors |
 | sinc2 DC error, fast-scan, 4 mismatch samples at tt | 0.049 to 0.195 |  |  | dc_fast, transistors |
 | sinc2 DC error, slow-scan, 4 mismatch samples at tt | 0.098 to 0.244 |  |  | dc_slow, transistors |
 | model against transistors, mean sinc2 gap, fast-scan | 0.014 | 0.008 | 0.018 | dc_fast, model and transistors |
-| model against transistors, mean sinc2 gap, slow-scan | 0.019 | 0.018 | 0.004 | dc_slow, model and transistors |
+| model against transistors, mean sinc2 gap, slow-scan | 0.023 | 0.018 | 0.004 | dc_slow, model and transistors |
 | common-mode error after start-up, slow-scan | 14.8 | 15.5 | 17.9 | startup |
 | sinc2 error 256 clocks after a mode change, to slow / to fast | 0.098 / 0.049 | 0.098 / 0.049 | 0.049 / 0.049 | toggle |
 | model replay, rms increment gap of x1 and x2, fast / slow | 0.26 / 0.28 | 0.23 / 0.25 | 0.29 / 0.33 | dc_fast, dc_slow |
@@ -93,11 +93,11 @@ The IC figures are from `make ic` at commit 26e354e (schematic OTA in the ic_op 
 
 The project needs ngspice 45, xschem, Magic, netgen, KLayout, Icarus Verilog, Yosys, OpenROAD with OpenROAD-flow-scripts under `$FLOW_HOME` (default /opt/orfs/flow), tclsh 8.6 with tcllib, GNU make, setarch and timeout (util-linux, coreutils), the IHP SG13G2 kit under `$PDK_ROOT` (default /opt/pdk) and `signoff`, the sign-off command of this project's flow. Only a last line of `SIGNOFF PASS` from `signoff run` is signed off; `SIGNOFF OPEN` means every failure is on the pending list.
 
-Run the whole modulator in fast-scan mode with DC inputs of +0.25 and -0.5 FS at the typical corner, one simulation of about 30 CPU minutes on the machine of the last sign-off run, followed by the block benches and the real-number model on the same inputs (about a minute). It prints the worst sinc2 error of each input, the mean sinc2 output of each input, the power, the gap between the mean sinc2 outputs of model and transistors, and the model's replay of the transistors' integrator increments:
+Run the whole modulator in fast-scan mode with DC inputs of +0.25 and -0.5 FS at the typical corner, one simulation of about 24 CPU minutes in the last sign-off run, followed by the block benches and the real-number model on the same inputs (about 90 s). It prints the worst sinc2 error of each input, the mean sinc2 output of each input, the power, the gap between the mean sinc2 outputs of model and transistors, and the model's replay of the transistors' integrator increments:
 
     make demo
 
-Build everything from source, run the Tcl tests and run both sign-off configurations side by side (140 minutes on the 8 cores of the last run, over CI's 120-minute limit; `.ci/run` refuses a machine with fewer cores):
+Build everything from source, run the Tcl tests and run both sign-off configurations side by side (89 minutes on the 8 cores of the last run, and 140 minutes, over CI's 120-minute limit, on a machine where a clock costs half again as much; `.ci/run` refuses a machine with fewer cores):
 
     make test
 

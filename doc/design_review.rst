@@ -217,7 +217,7 @@ S3 was found when a later landing's CI was stopped at its limit, and is kept her
      - *Timing record*.
    * - S3
      - The sign-off did not end within CI's 120 minutes.
-     - The CI run of commit 116b1fe was stopped at 7,200 s. On the machine used here a clock cost about half again the recorded CPU seconds, and dc_slow, start-up and a dc_fast mismatch sample, which the row order runs one after another, came to about two hours.
+     - The CI run of commit 116b1fe was stopped at 7,200 s. On the machine of that run a clock cost about half again the recorded CPU seconds, and dc_slow, start-up and a dc_fast mismatch sample, which the row order runs one after another, came to about two hours.
      - serious
      - KLU for the whole-modulator decks, a fortieth of the period as the slow-scan step limit outside the start-up ramp and brown-out, dc windows judged from 8 clocks after each input step and 32 after the clock starts, the fast-bias run at the nominal tt run alone, a 32-clock lead in the toggle bench, the unit tests beside the sign-off and longer bench time-outs. No circuit or tolerance of the sign-off changed. These cut about a seventh of the CPU, and on that machine about a fifth more must go. ``trtol=10`` would cut another eighth but has not run at every corner, and ``trtol=14`` still stops the start-up deck at tt.
      - *Timing record*: the CI of commit e15b187 ended SIGNOFF PASS after 140 minutes on the machine used, and the CI of commit 5c78b21, with the same benches, after 89 minutes on a machine where a clock costs two thirds as much. The finding stays open for machines of the slower kind.

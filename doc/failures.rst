@@ -322,7 +322,7 @@ Sign-off past CI's time limit
 -----------------------------
 
 The CI run of commit 116b1fe was stopped at CI's limit of 7,200 s, with the int1 configuration signed off and the modulator's configuration still running; the same netlists and benches had passed in 5,275 s at the landing before.
-On the machine used here the timing bench at tt took 4.25 and 4.49 CPU seconds a clock (fast, slow) at the recorded 455 and 572 time points, where the timing record holds 2.85 and 3.25 s, and copies of its fast-scan part took 1.1 to 1.6 times as long as one alone when four to eight ran together, varying from one minute to the next.
+On the machine of that run the timing bench at tt took 4.25 and 4.49 CPU seconds a clock (fast, slow) at the recorded 455 and 572 time points, where the timing record holds 2.85 and 3.25 s, and copies of its fast-scan part took 1.1 to 1.6 times as long as one alone when four to eight ran together, varying from one minute to the next.
 No circuit changed. The time points and Newton iterations of a clock were cut instead, and the netlists and the tolerances of the sign-off are as they were:
 
 - KLU solves every whole-modulator deck (the held-network and noise decks keep Sparse): the same time points and iterations, in 8.6 and 9.0% less CPU in one pair of timing-bench copies run side by side (fast, slow) and 2% less in another.
@@ -332,11 +332,11 @@ No circuit changed. The time points and Newton iterations of a clock were cut in
 
 With the first three changes, whole-modulator runs beside seven or eight others (``signoff sim``, commit cbc789a, start-up still with its 12.2 ns limit throughout) took 41 minutes (dc_slow at tt, transistor deck), 51 (start-up at ss_cold) and 60 (toggle at ss_cold).
 With 21 such runs on eight workers, the locked row order runs three of them one after another (dc_slow, then start-up, then a dc_fast mismatch sample), so the sign-off's length follows that chain and the machine's speed.
-The CI run of commit 8b396c3 (``.ci/run`` in a fresh clone, nothing else running) had still not ended at 120 minutes, with the four dc_fast mismatch samples running; every run that had ended met its rows, the dc_fast and start-up fast-scan figures to the printed digit of the run of commit 74eccbd. Left to go on it ended SIGNOFF PASS for both configurations after 148 minutes, so CI's limit stays unmet on this machine (*Timing record*).
+The CI run of commit 8b396c3 (``.ci/run`` in a fresh clone, nothing else running) had still not ended at 120 minutes, with the four dc_fast mismatch samples running; every run that had ended met its rows, the dc_fast and start-up fast-scan figures to the printed digit of the run of commit 74eccbd. Left to go on it ended SIGNOFF PASS for both configurations after 148 minutes, so CI's limit stays unmet on that machine (*Timing record*).
 
 Copies of the timing deck with one setting changed at a time showed that the stepped clock source and the step limits cost only 2 to 4% of a clock's Newton iterations each, and that the rest is the circuit's own switching under the truncation-error control (*Timing record*, What sets a clock's cost).
 ``trtol=10`` would take 12% off, but ``trtol=14``, which would take 21%, still stops the start-up deck at tt at 79.84 us, so ``trtol`` stays at its default.
 The dc benches now judge from 8 clocks after each input step and 32 after the clock starts, which the bitstreams of every dc run of commit 8b396c3 allow to the printed digit, the fast-bias run is left to the nominal tt run of dc_slow, and the toggle bench leads with 32 fast-scan clocks.
-The CI run of commit e15b187 with them ended its spec check after 7,672 s and the whole run, SIGNOFF PASS for both configurations, after 8,388 s (140 minutes), so CI's limit is still unmet on this machine.
+The CI run of commit e15b187 with them ended its spec check after 7,672 s and the whole run, SIGNOFF PASS for both configurations, after 8,388 s (140 minutes), so CI's limit is still unmet on that machine.
 With every saving measured that keeps the tolerances, a list schedule of the measured runs still gives about 137 minutes, and with ``trtol=10`` and the start-up bench's two passes run side by side as well, about 118, two minutes inside the limit. Copies of the e15b187 decks with ``trtol=10`` (start-up at every corner, three dc runs, the toggle to 160 or 400 us) all ran through, but dc_fast at ss_cold moved by one sinc2 step, so it was not adopted (*Timing record*).
 The same benches (commit 5c78b21) ended SIGNOFF PASS after 89 minutes on a machine where the timing bench's clock costs 2.83 s instead of 4.4, so CI's limit holds on that machine and not on the slower one.

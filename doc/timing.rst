@@ -318,7 +318,7 @@ The int1 configuration took 17.5 minutes beside it (DRC 216 s, spec check 357 s,
 
 The minutes are read from the times of the first and the last file written in each run's folder.
 The three toggle runs and the first five dc_slow runs started together; the start-up runs started when the nominal dc_slow runs ended, about 49 minutes in, and the last two dc_fast mismatch samples when the start-up runs ended, about 101 minutes in, so dc_slow, start-up and dc_fast run one after another for about 145 minutes before the planted faults.
-Each of these runs took 1.4 to 1.7 times as long as the same bench in the sign-off run of commit 1b8f0bf, although a slow-scan clock now costs 11% fewer Newton iterations and KLU solves every clock, so on this machine the sign-off would need about three quarters of its present CPU time or less to end within the limit.
+Each of these runs took 1.4 to 1.7 times as long as the same bench in the sign-off run of commit 1b8f0bf, although a slow-scan clock now costs 11% fewer Newton iterations and KLU solves every clock, so on that machine the sign-off would need about three quarters of its present CPU time or less to end within the limit.
 The dc_fast and start-up figures with KLU are those of the run of commit 74eccbd to the printed digit at every corner, except the slow-scan start-up error, which the new step limit moved by up to 0.4 mV; the toggle figures moved by one sinc2 step (0.049% FS) with the shorter lead.
 
 
@@ -394,7 +394,7 @@ The same schedule puts a floor under any setting: the runs of that commit hold a
 With every saving above that keeps the design review's tolerances (the dc benches' lead and wait, the fast-bias run at tt alone, the toggle lead, the four-step clock source and the longer step limits) the schedule gives about 137 minutes; with ``trtol=10`` added, about 122, and with the start-up bench's two passes also run side by side, about 118.
 
 ``.ci/run`` in a fresh clone of commit e15b187 with an empty HOME and CI=true, 8 cores, with nothing else running, has these three savings and the design review's tolerances.
-Its spec check passed all 58 rows after 7,672 s, against 8,271 s for commit 8b396c3, and the whole run took 8,388 s (140 minutes), its planted faults 706 s, and ended with exit 0 and SIGNOFF PASS for both configurations, so CI's limit is still not met on this machine.
+Its spec check passed all 58 rows after 7,672 s, against 8,271 s for commit 8b396c3, and the whole run took 8,388 s (140 minutes), its planted faults 706 s, and ended with exit 0 and SIGNOFF PASS for both configurations, so CI's limit is still not met on that machine.
 The int1 configuration ended SIGNOFF PASS beside it (spec check 331 s, planted faults 473 s).
 
 .. list-table::
